@@ -1,0 +1,80 @@
+* energy: read energy of one column, four reads cycling SEL, precharge of its four pairs included
+.include ../design/column.spice
+
+* supplies through 1 ohm
+vsup vdd_s 0 {vdd}
+rsup vdd_s vdd 1
+vsao vao_s 0 {vdd_ao}
+rsao vao_s vdd_ao 1
+
+* bitline cell, a long access nfet and a data nfet: about 70 mV at SAE at tt
+.subckt bitcell bl wl data vss
+xaccess bl wl mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdata mid data vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends bitcell
+
+* four pairs, alternating data, every pair develops on each word line pulse
+vone one 0 {vdd}
+vzero zero 0 0
+xcl0 bl0 wl zero 0 bitcell
+xcr0 blb0 wl one 0 bitcell
+xcl1 bl1 wl one 0 bitcell
+xcr1 blb1 wl zero 0 bitcell
+xcl2 bl2 wl zero 0 bitcell
+xcr2 blb2 wl one 0 bitcell
+xcl3 bl3 wl one 0 bitcell
+xcr3 blb3 wl zero 0 bitcell
+cbl0 bl0 0 60f
+cblb0 blb0 0 60f
+cbl1 bl1 0 60f
+cblb1 blb1 0 60f
+cbl2 bl2 0 60f
+cblb2 blb2 0 60f
+cbl3 bl3 0 60f
+cblb3 blb3 0 60f
+
+* controls with 50 ps edges through 1 kohm, read k selects pair k mod 4
+vsae sae_s 0 pulse(0 {vdd} 2.6n 50p 50p 2.15n 5n)
+rsae sae_s sae 1k
+vpre pre_s 0 pulse(0 {vdd} 1.8n 50p 50p 2.95n 5n)
+rpre pre_s pre_b 1k
+vwl wl_s 0 pulse(0 {vdd} 1.8n 50p 50p 0.75n 5n)
+rwl wl_s wl 100
+vsel0 sel0_s 0 pulse(0 {vdd} 0.1n 50p 50p 4.95n 20n)
+vsel1 sel1_s 0 pulse(0 {vdd} 5.1n 50p 50p 4.95n 20n)
+vsel2 sel2_s 0 pulse(0 {vdd} 10.1n 50p 50p 4.95n 20n)
+vsel3 sel3_s 0 pulse(0 {vdd} 15.1n 50p 50p 4.95n 20n)
+rsel0 sel0_s sel0 1k
+rsel1 sel1_s sel1 1k
+rsel2 sel2_s sel2 1k
+rsel3 sel3_s sel3 1k
+vlow low_s 0 0
+rpd low_s pd 1k
+rcal low_s cal 1k
+rts low_s ts 1k
+rtm0 low_s tm0 1k
+rtm1 low_s tm1 1k
+rtm2 low_s tm2 1k
+rtm3 low_s tm3 1k
+
+xdut vdd vdd_ao 0 pd pre_b sae sel0 sel1 sel2 sel3 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3
++ cal ts tm0 tm1 tm2 tm3 dout column
+cdout dout 0 10f
+
+.control
+set num_threads=1
+* the first read settles the column, the next four are counted
+tran 10p 25n 0 20p
+let p_vdd = -v(vdd_s) * i(vsup)
+let p_ao = -v(vao_s) * i(vsao)
+let p_in = -v(sae_s) * i(vsae) - v(pre_s) * i(vpre) - v(sel0_s) * i(vsel0) - v(sel1_s) * i(vsel1) - v(sel2_s) * i(vsel2) - v(sel3_s) * i(vsel3)
+meas tran e_vdd integ p_vdd from=5n to=25n
+meas tran e_ao integ p_ao from=5n to=25n
+meas tran e_in integ p_in from=5n to=25n
+let read_fj = (e_vdd + e_ao + e_in) / 4 * 1e15
+let vdd_fj = e_vdd / 4 * 1e15
+let ao_fj = e_ao / 4 * 1e15
+let inputs_fj = e_in / 4 * 1e15
+print vdd_fj ao_fj inputs_fj read_fj
+.endc
+.end

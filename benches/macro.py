@@ -1,0 +1,148 @@
+#!/usr/bin/env python3
+"""Writes macro.sp: the macro with its logic, a 64-read pattern on 32 bitline pairs."""
+
+import pathlib
+
+COLUMNS = 8
+PAIRS = 4 * COLUMNS
+READS = 64
+START = 150  # ns, first read cycle; power-up and calibration come before
+
+HEADER = f"""* macro: power-up, calibration by the trim logic, then {READS} reads at 200 MHz
+.include ../design/klovis_sense.spice
+.include ../design/sense_array.spice
+.include ../design/column.spice
+.include ../rtl/trim_sar_cosim.spice
+
+* supplies through 1 ohm
+vsup vdd_s 0 {{vdd}}
+rsup vdd_s vdd 1
+vsao vao_s 0 {{vdd_ao}}
+rsao vao_s vdd_ao 1
+
+* bitline cell, a long access nfet and a data nfet: 52, 70 and 80 mV at SAE at ss, tt and ff
+.subckt bitcell bl wl data vss
+xaccess bl wl mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdata mid data vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends bitcell
+
+* controls with 50 ps edges through 1 kohm
+vclk clk_s 0 pulse(0 {{vdd_ao}} 0 50p 50p 2.45n 5n)
+rclk clk_s clk 1k
+vrst rst_s 0 pwl(0 0 10n 0 10.05n {{vdd_ao}})
+rrst rst_s rst_n 1k
+vpd pd_s 0 pwl(0 {{vdd_ao}} 20n {{vdd_ao}} 20.05n 0)
+rpd pd_s pd 1k
+vstart start_s 0 pwl(0 0 80n 0 80.05n {{vdd_ao}})
+rstart start_s cal_start 1k
+vsae sae_s 0 pulse(0 {{vdd}} 2.6n 50p 50p 2.15n 5n)
+rsae sae_s sae 1k
+vpre pre_s 0 pulse(0 {{vdd}} {START + 1.8}n 50p 50p 2.95n 5n)
+rpre pre_s pre_b 1k
+vwl wl_s 0 pulse(0 {{vdd}} {START + 1.8}n 50p 50p 0.75n 5n)
+rwl wl_s wl 100
+"""
+
+
+def selects():
+    lines = ["", "* one-hot select, pair 0 through calibration, then cycling"]
+    lines.append(f"vsel0a sel0_a 0 pwl(0 {{vdd}} {START + 0.1}n {{vdd}} {START + 0.15}n 0)")
+    lines.append(f"vsel0 sel0_s sel0_a pulse(0 {{vdd}} {START + 0.1}n 50p 50p 4.95n 20n)")
+    for pair in range(1, 4):
+        lines.append(f"vsel{pair} sel{pair}_s 0 pulse(0 {{vdd}} {START + 0.1 + 5 * pair}n 50p 50p 4.95n 20n)")
+    for pair in range(4):
+        lines.append(f"rsel{pair} sel{pair}_s sel{pair} 1k")
+    return lines
+
+
+def pattern():
+    lines = ["", "* stored bits, changed during precharge, and each pair's 60 fF bitlines and cells"]
+    for pair in range(PAIRS):
+        cycles = pair % 3 + 1
+        delay = START + 0.1 + 5 * (pair % 5)
+        width = 5 * cycles - 0.05
+        period = 10 * cycles
+        lines.append(f"vbit{pair} bit{pair} 0 pulse(0 {{vdd}} {delay:g}n 50p 50p {width:g}n {period:g}n)")
+        lines.append(f"vbitb{pair} bitb{pair} 0 pulse({{vdd}} 0 {delay:g}n 50p 50p {width:g}n {period:g}n)")
+        lines.append(f"xcl{pair} bl{pair} wl bitb{pair} 0 bitcell")
+        lines.append(f"xcr{pair} blb{pair} wl bit{pair} 0 bitcell")
+        lines.append(f"cbl{pair} bl{pair} 0 60f")
+        lines.append(f"cblb{pair} blb{pair} 0 60f")
+    return lines
+
+
+def expected():
+    lines = ["", "* expected data of each column, the bit of its selected pair"]
+    for column in range(COLUMNS):
+        terms = " + ".join(f"v(sel{pair})*v(bit{4 * column + pair})" for pair in range(4))
+        lines.append(f"be{column} e{column} 0 v=({terms})/{{vdd}}/{{vdd}}")
+        lines.append(f"re{column} e{column} 0 1meg")
+    return lines
+
+
+def dut():
+    bls = " ".join(f"bl{pair}" for pair in range(PAIRS))
+    blbs = " ".join(f"blb{pair}" for pair in range(PAIRS))
+    douts = " ".join(f"dout{column}" for column in range(COLUMNS))
+    lines = ["", "xmacro vdd vdd_ao 0 pd pre_b sae sel0 sel1 sel2 sel3", f"+ {bls}", f"+ {blbs}",
+             f"+ clk rst_n cal_start {douts} cal_done klovis_sense"]
+    lines += [f"cdout{column} dout{column} 0 10f" for column in range(COLUMNS)]
+    return lines
+
+
+def control():
+    columns = " ".join(str(column) for column in range(COLUMNS))
+    vectors = " ".join([f"v(dout{c})" for c in range(COLUMNS)] + [f"v(e{c})" for c in range(COLUMNS)] + ["v(cal_done)", "v(vdd_ao)"])
+    end = START + 5 * READS + 1
+    return f"""
+.control
+set num_threads=1
+tran 20p {end}n 0 50p
+linearize {vectors}
+let grid = time[1] - time[0]
+let last = length(time) - 1
+let level = v(vdd_ao)[last]
+let start = floor({START}e-9 / grid)
+if v(cal_done)[start] < level / 2
+  echo "error: calibration had not finished when the reads began"
+  quit 1
+end
+
+* a read is correct when every column holds its bit at a clean level before the next cycle
+let correct = 0
+let k = 0
+while k < {READS}
+  let index = floor(({START}e-9 + k * 5e-9 + 4.7e-9) / grid)
+  let good = 1
+  foreach c {columns}
+    let bit = v(e$c)[index]
+    let out = v(dout$c)[index]
+    if bit > 0.5
+      if out < 0.9 * level
+        let good = 0
+      end
+    else
+      if out > 0.1 * level
+        let good = 0
+      end
+    end
+  end
+  let correct = correct + good
+  let k = k + 1
+end
+let correct_reads = correct
+print correct_reads
+.endc
+.end
+"""
+
+
+def deck():
+    lines = [HEADER.rstrip()] + selects() + pattern() + expected() + dut()
+    return "\n".join(lines) + "\n" + control()
+
+
+if __name__ == "__main__":
+    first, rest = deck().split("\n", 1)
+    text = first + "\n* Generated by benches/macro.py; edit the script, not this file.\n" + rest
+    (pathlib.Path(__file__).parent / "macro.sp").write_text(text)

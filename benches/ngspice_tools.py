@@ -1,0 +1,99 @@
+"""Running the project's decks outside signoff: kit header, deck assembly, log checks."""
+
+import os
+import pathlib
+import re
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+ERROR = re.compile(r"^\s*(error\b|Error\b|ERROR\b|Fatal\b)|Timestep too small|simulation\(s\) aborted|mismatched", re.M)
+RESCAP = {"tt": "res_typical__cap_typical", "ss": "res_high__cap_high", "ff": "res_low__cap_low"}
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
+
+class BenchError(Exception):
+    pass
+
+
+def values(text, names):
+    """The last printed value of each name; a missing or unparsable one is an error."""
+    found = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if match and match[1] in names:
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError as error:
+                raise BenchError(f"cannot read {match[1]} from '{line.strip()}'") from error
+    if missing := [name for name in names if name not in found]:
+        raise BenchError(f"the log has no {', '.join(missing)}")
+    return found
+
+
+def check_log(text):
+    if match := ERROR.search(text):
+        line = text[match.start():].splitlines()[0]
+        raise BenchError(f"ngspice: {line.strip()}")
+
+
+def kit_header(process, temp, vdd, vdd_ao, seed=None):
+    """The kit's combined models at one corner, as signoff loads them, with mismatch when a seed is given."""
+    if process not in RESCAP:
+        raise BenchError(f"no models for the process corner {process}")
+    kit = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
+    if not kit.is_dir():
+        raise BenchError(f"{kit} is missing")
+    rescap = RESCAP[process]
+    files = [f"continuous/parameters_fet_{process}.spice", "continuous/parameters_res_nom.spice",
+             "continuous/parameters_cap_nom.spice", "continuous/models_global.spice", "continuous/models_fet.spice",
+             "continuous/models_bjt.spice", "continuous/models_diodes.spice", "continuous/models_resistors.spice",
+             "continuous/models_capacitors.spice", f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+             f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
+    lines = [f".param MC_MM_SWITCH={int(seed is not None)} MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    lines += [f".include {kit / name}" for name in files]
+    lines += [f".option seed={seed or 1}", f".temp {temp}", f".param vdd={vdd}", f".param vdd_ao={vdd_ao}"]
+    return "\n".join(lines) + "\n"
+
+
+def cells_netlist(names):
+    return "\n".join((ROOT / "design" / f"{name}.spice").read_text() for name in names)
+
+
+def deck(source, header, netlist, folder, extra=""):
+    """A runnable deck: the bench's title, the corner's header, the cells, then the bench body."""
+    title, body = source.read_text().split("\n", 1)
+
+    def include(match):
+        return f'.include "{(source.parent / match[1]).resolve()}"'
+
+    body = re.sub(r"(?m)^\.include\s+(\.\./\S+)", include, body)
+    if "trim_sar_cosim" in body:
+        image = ROOT / "build" / "logic" / "trim_sar_cosim.vvp"
+        if not image.exists():
+            raise BenchError(f"{image} is missing; run make logic")
+        link = folder / "cosim.vvp"
+        link.unlink(missing_ok=True)
+        link.symlink_to(image)
+        # ngspice lowers the case of sim_args, so the image is reached through a link here
+        cosim = (ROOT / "rtl" / "trim_sar_cosim.spice").read_text().replace("$ROOT/build/logic/trim_sar_cosim.vvp", "./cosim.vvp")
+        (folder / "trim_sar_cosim.spice").write_text(cosim)
+        body = re.sub(r'(?m)^\.include "[^"]*trim_sar_cosim\.spice"', '.include "trim_sar_cosim.spice"', body)
+    if extra:
+        body = re.sub(r"(?m)^\.end\s*$", f"{extra}\n.end", body)
+    return "\n".join([title, header, f'.include "{netlist}"', body])
+
+
+def run(text, folder, name):
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode:
+        raise BenchError(f"ngspice exited with {done.returncode} on {name}; see {folder / name}.log")
+    check_log(log)
+    return log

@@ -1,0 +1,43 @@
+# set-up, tests and sign-off of the whole macro
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/klovis_sense.toml
+
+.PHONY: setup tools unit signoff pending check macro
+
+# Tools that the kind of machine brings, and the Python packages that we import
+tools:
+	@for tool in ngspice iverilog vvp yosys $(SIGNOFF) patch; do \
+	  command -v $$tool >/dev/null || { echo "error: $$tool is not installed" >&2; exit 1; }; done
+
+setup: tools
+	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+test: unit
+
+signoff: all
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+check: setup
+	$(MAKE) all
+	$(MAKE) test
+	$(MAKE) signoff
+	$(MAKE) -s pending
+
+# The main job: the macro powers up, calibrates and reads its pattern at tt.
+macro: setup
+	$(MAKE) all
+	$(SIGNOFF) sim $(CONFIG) macro --corner tt
+
+# Characterisation runs outside CI, results recorded in doc/
+.PHONY: trim-steps
+trim-steps:
+	$(PYTHON) benches/trim_steps.py

@@ -1,0 +1,130 @@
+# Trim logic
+
+`trim_sar` finds the trim code of each of the eight columns at 25 °C and holds it while the columns are powered down. It runs eight successive-approximation searches in parallel with the bitlines shorted, one decision per CLK period, and writes the codes only when the whole search was taken with the columns powered. The logic sits on the always-on supply (VDD_AO) and is synthesisable SystemVerilog (`rtl/trim_sar.sv`).
+
+## Ports
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| CLK | in | 1 | 200 MHz clock, rising at the start of each read cycle |
+| RST_N | in | 1 | asynchronous reset, active low |
+| CAL_START | in | 1 | calibration request, taken on its rising edge, synchronous to CLK |
+| PD | in | 1 | power-down of the columns (high is off), asynchronous to CLK |
+| DOUT[7:0] | in | 8 | column outputs, through the input-isolation cells |
+| CAL | out | 1 | high during a search, adds the half unit in each trim array |
+| CAL_DONE | out | 1 | high once a search has been written to the code registers |
+| TS[7:0] | out | 8 | sign of each column's code |
+| TM[31:0] | out | 32 | magnitude of each column's code, column c on TM[4c+3:4c] |
+
+The code of column c is v = (−1)^TS[c] · TM[4c+3:4c], from −15 to +15. During a search TS and TM show the trial code, otherwise the stored code. After reset every output is 0.
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| VOTES | 1 | fires per decision (odd), decided by majority |
+| WAKE_CYCLES | 8 | CLK edges that the synchronised PD must be low before a search may start |
+
+## Registers
+
+| Register | Bits | Reset | Contents |
+|---|---|---|---|
+| code | 8 × 5 | 0 | stored sign and magnitude, shown on TS and TM outside a search |
+| trial | 8 × 5 | 0 | search register, u = v + 16 |
+| probe | 5 | 0 | one-hot bit under test |
+| vote | clog2(VOTES + 1) | 0 | fire count within a decision |
+| ones | 8 × clog2(VOTES + 1) | 0 | count of DOUT = 1 per column within a decision |
+| pd_meta, pd_sync | 2 | 1 | PD synchroniser |
+| wake_count | 4 | 0 | edges with the synchronised PD low, saturating at WAKE_CYCLES |
+| request, cal_start_last | 2 | 0 | pending request and CAL_START edge detector |
+| settling, settle_count | 3 | 0 | wait between the last sample and the write |
+
+## Search
+
+The column reads DOUT = 1 when V(INP) > V(INN) + trip(v), and trip(v) rises by about one step (3 mV) per code. With the bitlines shorted and CAL high, DOUT = 1 means that trip(v) plus half a step is still below zero, so the code is too low. We want the smallest code that reads 0, which is the code nearest to −trip(0)/step.
+
+The search runs over u = v + 16. It starts at u = 16 (v = 0) and tests the five bits from the top. A bit stays set when the majority of its VOTES fires reads 1 and is cleared otherwise, and the next lower bit is set for the next trial. After five decisions the trial register holds the highest code that read 1, or u = 0 if none did. The stored code is one above it, clipped at u = 31 (v = +15), so a column that reads 0 on every trial ends at u = 1 (v = −15). Because CAL shifts the threshold by half a step during the search, the first code that reads 0 is the nearest code, and the residual trip is at most half a step, except at the rails.
+
+As an example, take a column with trip(0) = −21.7 mV and a 3 mV step.
+
+| Decision | Trial u | Trial v | trip(v) + step/2 (mV) | DOUT | Bit |
+|---|---|---|---|---|---|
+| 1 | 16 | 0 | −20.2 | 1 | kept |
+| 2 | 24 | +8 | +3.8 | 0 | cleared |
+| 3 | 20 | +4 | −8.2 | 1 | kept |
+| 4 | 22 | +6 | −2.2 | 1 | kept |
+| 5 | 23 | +7 | +0.8 | 0 | cleared |
+
+The last trial that read 1 is u = 22, so the stored code is u = 23, v = +7, and the residual trip is −0.7 mV.
+
+## Timing of a calibration
+
+Each trial code is applied at a rising CLK edge, the columns fire on SAE 2.6 ns later, and DOUT is sampled at the next rising edge, which also applies the next trial. Edge S is the first edge that accepts the request.
+
+| Edge | Event |
+|---|---|
+| S | CAL rises and TS/TM show v = 0 |
+| S + 1 to S + 5·VOTES | DOUT sampled, next trial applied |
+| S + 5·VOTES | last sample, CAL falls and TS/TM return to the stored codes |
+| S + 5·VOTES + 3 | codes written, CAL_DONE rises |
+
+CAL_DONE therefore rises 5·VOTES + 3 cycles after the request is accepted, which is 8 cycles (40 ns) at VOTES = 1. The three extra cycles are the PD check described below. CAL_DONE falls when the next search starts and stays high through power-down.
+
+## Power-down rules
+
+PD is asynchronous, so it passes through two flops that reset high. A search may start only when the synchronised PD has been low for WAKE_CYCLES edges. If PD falls between edges k and k + 1, the earliest start is edge k + 3 + WAKE_CYCLES (edge k + 11, 50 to 55 ns later, with the default), which leaves the columns' supply far longer than it needs to settle.
+
+A rising CAL_START that comes too early is deferred, not ignored. A request made while PD is high, or during the wake count, is held and served at the first edge where the wake count is complete. A request made during a search or its write wait is ignored, and a level held high gives one search.
+
+A PD seen high during a search or during its write wait abandons it. CAL falls within three edges of PD rising, the code registers keep their previous values and CAL_DONE stays low. A new request is needed after the next wake.
+
+The write waits three edges after the last sample so that a DOUT forced to 0 by the isolation cell can never be stored. The synchroniser shows PD at edge n to the logic at edge n + 2, and a PD that rises right at the last sampling edge may be caught only at the next one. Any PD that rises before the edge after the last sample therefore abandons the search. A PD that rises later than that lets the write happen, because every sample was taken with the columns powered. PD must stay high for more than one CLK period to be seen.
+
+## Use in ngspice
+
+`make logic` compiles the logic into an Icarus image (`build/logic/trim_sar_cosim.vvp`, not committed) with `rtl/trim_sar_cosim.sv` as its top. `rtl/trim_sar_cosim.spice` wraps it in the subcircuit `trim_sar_cosim`, which runs the image through the XSPICE `d_cosim` model. A deck run by `signoff sim` instantiates it as follows.
+
+```
+.include $ROOT/rtl/trim_sar_cosim.spice
+xlogic clk rst_n cal_start pd dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
++ cal cal_done ts0 ts1 ts2 ts3 ts4 ts5 ts6 ts7
++ tm0 tm1 tm2 tm3 tm4 tm5 tm6 tm7 tm8 tm9 tm10 tm11 tm12 tm13 tm14 tm15
++ tm16 tm17 tm18 tm19 tm20 tm21 tm22 tm23 tm24 tm25 tm26 tm27 tm28 tm29 tm30 tm31
++ vdd_ao vss trim_sar_cosim
+```
+
+| Bridge | Setting |
+|---|---|
+| inputs (`adc_bridge`, against VSS) | one threshold at vdd_ao/2, 10 ps rise and fall delay |
+| logic (`d_cosim`) | 300 ps from a CLK edge to the outputs |
+| outputs (`dac_bridge`, against VSS) | 0 and vdd_ao, vdd_ao/2 while unknown, 50 ps edges |
+
+The input threshold has no unknown band because Icarus would take 0 to X and X to 1 as two rising edges. The output high level is the corner parameter `vdd_ao`, so a bench must hold the VDD_AO node at that value. The subcircuit draws no current from VDD_AO, and the isolation cells between the columns and DOUT belong to the macro, not to this subcircuit.
+
+The following rules were found by running the glue with behavioural columns.
+
+- One ngspice session runs the image once. A second `tran`, or `reset` followed by `tran`, leaves every logic output at 0 with no ngspice error (Icarus prints "This VVP simulation has already run and can not be reused"). A search after calibration must therefore use `stop when time=...`, `alter` and `resume` within one transient, which works.
+- RST_N must be low at a CLK edge or fall after time 0. A deck that holds RST_N high from time 0 never resets the logic.
+- `d_cosim` reports only changes, so every output reads 0 until the logic first drives it, and a logic that never runs looks like one holding code 0. A bench that uses the logic should print a figure that depends on CAL_DONE.
+- ngspice lowers the case of the path in `sim_args`, and Icarus then finds no file and the logic stays silent. `signoff sim` links the image into its run folder under a lower-case name, so `$ROOT` may hold capitals. A deck run by hand needs a lower-case path.
+
+## Verification
+
+`make logic-test` reads the RTL with Yosys (`read_slang`) and runs three Icarus testbenches. The main testbench (`tests/logic/trim_sar_tb.sv`) puts a behavioural model of eight columns around the logic. Each column has its own trip(0) and step in mV and reads DOUT = (0 > trip(0) + v·step + CAL·step/2), sampled 2.6 ns after each CLK edge and valid 1.2 ns later. DOUT is forced to 0 while PD is high. It runs at VOTES = 1 and VOTES = 3 and covers the following cases.
+
+- every k from 0 to 15 at k + 0.1 and k + 0.9 steps, both signs, for steps from 2.25 to 3.89 mV, with the code checked against the nearest code and the residual against half a step
+- offsets of ±15.4, ±15.6, ±20 and ±40 steps, which must clip to ±15
+- at VOTES = 3, one wrong fire out of three in every decision
+- the exact edges of CAL and CAL_DONE for every search
+- requests made in power-down, too soon after PD falls, and during a search
+- PD rising during a search, and at 0.25 ns steps from two cycles before to two cycles after the last sampling edge, plus 1 ps either side of that edge and of the next one, with no write and the old codes kept up to the edge after the last sample
+- reset in the middle of a search
+
+The reset testbench (`tests/logic/trim_sar_reset_tb.sv`) holds every input at X during reset and counts output bits that are X or Z, before the first clock edge, through a calibration and through a reset in the middle of a search.
+
+| Run | Figure |
+|---|---|
+| `make logic-test`, VOTES = 1, RTL around the column model | failures = 0 |
+| `make logic-test`, VOTES = 3, RTL around the column model | failures = 0 |
+| `make logic-test`, reset testbench, 114 samples | unknown_outputs = 0 |
+| `tests/logic/trim_sar_cosim.sp` through `signoff sim` at tt, ss and ff, image in ngspice with behavioural columns | eight codes right in both calibrations, CAL high 5 cycles, CAL_DONE 8 cycles after CAL, output high 1.80, 1.62 and 1.98 V |
+
+`tests/logic/truncating_search.patch` is a deliberate fault that stores the last low trial instead of the code above it. With it applied, the main testbench reports 2034 failures at VOTES = 1.
