@@ -6,7 +6,7 @@ import pathlib
 COLUMNS = 8
 PAIRS = 4 * COLUMNS
 READS = 64
-START = 150  # ns, first read cycle; power-up and calibration come before
+START = 165  # ns, first read cycle; power-up and calibration come before
 
 HEADER = f"""* macro: power-up, calibration by the trim logic, then {READS} reads at 200 MHz
 .include ../design/klovis_sense.spice
@@ -33,7 +33,7 @@ vrst rst_s 0 pwl(0 0 10n 0 10.05n {{vdd_ao}})
 rrst rst_s rst_n 1k
 vpd pd_s 0 pwl(0 {{vdd_ao}} 20n {{vdd_ao}} 20.05n 0)
 rpd pd_s pd 1k
-vstart start_s 0 pwl(0 0 80n 0 80.05n {{vdd_ao}})
+vstart start_s 0 pwl(0 0 30n 0 30.05n {{vdd_ao}})
 rstart start_s cal_start 1k
 vsae sae_s 0 pulse(0 {{vdd}} 2.6n 50p 50p 2.15n 5n)
 rsae sae_s sae 1k

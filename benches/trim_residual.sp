@@ -72,7 +72,7 @@ cdout dout 0 10f
 set num_threads=1
 
 * calibration with the pairs equalized, then one read a step of the split search
-let calibration = 110e-9
+let calibration = 165e-9
 let searches = 12
 let k = 0
 while k < searches + 1
@@ -93,7 +93,9 @@ let sign = v(ts)[n] gt half
 let magnitude = (v(tm0)[n] gt half) + 2 * (v(tm1)[n] gt half) + 4 * (v(tm2)[n] gt half) + 8 * (v(tm3)[n] gt half)
 let trim_code = magnitude * (1 - 2 * sign)
 print trim_code
-meas tran cal_done_ns when v(cal_done)=half rise=1
+meas tran cal_time when v(cal_done)=half rise=1
+let cal_done_ns = cal_time * 1e9
+print cal_done_ns
 let level = v(vdd)[n]
 alter vpre dc = $&level
 resume

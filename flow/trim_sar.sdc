@@ -2,7 +2,20 @@
 
 source /opt/signoff/sdc.tcl
 
+# The trim array decodes the code about three times slower at the slow corner
+# than at the fast one (flow/trim_decode.sp), so its share of the output budget
+# follows the corner that is timed. The flow loads both corners at once and
+# gets the slow value.
+set corner slow
+if {[info exists ::env(TRIM_SAR_CORNER)]} {
+    set corner $::env(TRIM_SAR_CORNER)
+}
+set trim_decode [dict get {slow 1.55 fast 0.55} $corner]
+
 set period 5.0
+set sae 2.6
+set resolve 1.2
+
 create_clock -name clk -period $period [get_ports CLK]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
@@ -27,27 +40,32 @@ set_load 0.010 [get_ports CAL_DONE]
 set outside [at_mean_arrival clk]
 
 # Column outputs
-# SAE rises 2.6 ns after CLK and DOUT is valid 1.2 ns later. DOUT holds the
-# last decision until then, so it cannot move before SAE.
-set_input_delay {*}$outside -max 3.8 [get_ports {DOUT[*]}]
-set_input_delay {*}$outside -min 2.6 [get_ports {DOUT[*]}]
+# DOUT holds the last decision until the next SAE and is valid 1.2 ns after it.
+set_input_delay {*}$outside -max [expr {$sae + $resolve}] [get_ports {DOUT[*]}]
+set_input_delay {*}$outside -min $sae [get_ports {DOUT[*]}]
 
-# Control inputs
-# RST_N is released synchronously to CLK, so recovery and removal are timed.
-set_input_delay {*}$outside -max 2.0 [get_ports {RST_N CAL_START}]
-set_input_delay {*}$outside -min 0.1 [get_ports {RST_N CAL_START}]
+# Calibration request, synchronous to CLK
+set_input_delay {*}$outside -max 2.0 [get_ports CAL_START]
+set_input_delay {*}$outside -min 0.1 [get_ports CAL_START]
 
-# PD is asynchronous and enters a two-flop synchroniser. Only the wire to the
-# first flop is bounded, and it has no hold check.
-set_input_delay {*}$outside 0.0 [get_ports PD]
-set_max_delay -ignore_clock_latency 2.0 -from [get_ports PD]
-set_false_path -hold -from [get_ports PD]
+# RST_N and PD are asynchronous, and each reaches only its own two-flop
+# synchroniser. Both keep a bound of half a period and have no hold or
+# removal check.
+set_input_delay 0.0 -clock clk [get_ports {RST_N PD}]
+set_max_delay -ignore_clock_latency [expr {$period / 2}] -from [get_ports {RST_N PD}]
+set_false_path -hold -from [get_ports {RST_N PD}]
 
 # Trim code and CAL
-# The trim array must have settled before SAE, 2.6 ns after CLK. We keep
-# 0.6 ns of that for its decode, so the code is due at the port 2.0 ns after CLK.
-set_output_delay {*}$outside -max [expr {$period - 2.0}] [get_ports {CAL TS[*] TM[*]}]
+# The trim array must have decoded the code before the SAE that reads it.
+set_output_delay {*}$outside -max [expr {$period - $sae + $trim_decode}] [get_ports {CAL TS[*] TM[*]}]
 set_output_delay {*}$outside -min 0.0 [get_ports {CAL TS[*] TM[*]}]
+
+# The logic ignores the fire in the period where a trial code changes and
+# reads the one after, and the memory reads no column before it has sampled
+# CAL_DONE, which rises with the written codes. Every change of CAL, TS and
+# TM is therefore read two periods after its edge. Hold stays on that edge.
+set_multicycle_path -setup 2 -to [get_ports {CAL TS[*] TM[*]}]
+set_multicycle_path -hold 1 -to [get_ports {CAL TS[*] TM[*]}]
 
 # CAL_DONE leaves the macro
 set_output_delay {*}$outside -max 2.0 [get_ports CAL_DONE]

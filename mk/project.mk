@@ -41,3 +41,7 @@ macro: setup
 .PHONY: trim-steps
 trim-steps:
 	$(PYTHON) benches/trim_steps.py
+
+.PHONY: pair-mismatch
+pair-mismatch:
+	$(PYTHON) benches/pair_mismatch.py

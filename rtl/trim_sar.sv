@@ -1,11 +1,11 @@
 // Trim search of the eight sense-amplifier columns.
 //
 // We run one successive approximation per column over u = v + 16, where v = (-1)^TS * TM.
-// While CAL is high each column fires once per CLK on the trial code shown on TS/TM, and
-// a bit stays set when the majority of its VOTES fires says the code is still too low.
-// CAL adds half a step in the column, so the first code above the last low trial is the
-// nearest code, and it is written to the code registers only once PD is known to have
-// stayed low past the last decision.
+// Each trial code is held while the columns fire once to let the trim array settle and then
+// VOTES more times, and a bit stays set when the majority of those fires says the code is
+// still too low. DOUT goes straight into a register and is judged one edge later. CAL adds
+// half a step in the column, so the first code above the last low trial is the nearest code,
+// and it is written only once PD is known to have stayed low past the last sample.
 
 `timescale 1ns / 1ps
 
@@ -28,29 +28,36 @@ module trim_sar #(
         $error("trim_sar needs an odd VOTES and a WAKE_CYCLES of at least 1");
     end
 
+    // Edges per decision, for the settling fire, the VOTES counted fires and the judgement
+    localparam int SLOTS = VOTES + 2;
+    localparam int SLOT_BITS = $clog2(SLOTS);
     localparam int COUNT_BITS = $clog2(VOTES + 1);
     localparam int WAKE_BITS = $clog2(WAKE_CYCLES + 1);
 
-    // PD reaches us at edge n+2 through the synchroniser, and a PD that rises right at the
-    // last sampling edge may be caught one edge late. Waiting three edges covers both.
-    localparam int COMMIT_WAIT = 3;
+    // The last sample is registered one edge before the final decision. PD reaches us two
+    // edges after that sample, or three if it rises right at it, so the write waits two
+    // edges after the decision.
+    localparam int COMMIT_WAIT = 2;
 
+    logic                        reset_meta_n, reset_n;
     logic                        pd_meta, pd_sync;
     logic [WAKE_BITS-1:0]        wake_count;
-    logic                        cal_start_last, request;
+    logic                        cal_start_sample, cal_start_last, request;
+    logic [7:0]                  dout_sample;
     logic                        settling;
-    logic [1:0]                  settle_count;
+    logic                        settle_count;
     logic [4:0]                  probe;
-    logic [COUNT_BITS-1:0]       vote;
+    logic [SLOT_BITS-1:0]        slot;
     logic [7:0][COUNT_BITS-1:0]  ones;
     logic [7:0][4:0]             trial;
     logic [7:0]                  code_sign;
     logic [7:0][3:0]             code_magnitude;
 
-    logic ready, start;
+    logic asked, ready, start;
 
+    assign asked = cal_start_sample && !cal_start_last;
     assign ready = wake_count == WAKE_BITS'(WAKE_CYCLES) && !pd_sync;
-    assign start = (request || (CAL_START && !cal_start_last)) && ready && !CAL && !settling;
+    assign start = (request || asked) && ready && !CAL && !settling;
 
     function automatic logic [4:0] sign_magnitude(input logic [4:0] u);
         return u[4] ? {1'b0, u[3:0]} : {1'b1, 4'(-u[3:0])};
@@ -60,10 +67,22 @@ module trim_sar #(
         return last_low == 5'd31 ? 5'd31 : last_low + 5'd1;
     endfunction
 
-    // PD synchroniser and wake count. Both flops reset high, so after reset we wait out the
-    // wake count as after a power-down, and an uneven release of RST_N cannot start a search.
+    // Reset synchroniser. RST_N clears every register at once but is released to them
+    // only at a CLK edge, so the release is timed like any other register path.
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
+            reset_meta_n <= 1'b0;
+            reset_n <= 1'b0;
+        end else begin
+            reset_meta_n <= 1'b1;
+            reset_n <= reset_meta_n;
+        end
+    end
+
+    // PD synchroniser and wake count. Both flops reset high, so after reset we wait out the
+    // wake count as after a power-down.
+    always_ff @(posedge CLK or negedge reset_n) begin
+        if (!reset_n) begin
             pd_meta <= 1'b1;
             pd_sync <= 1'b1;
             wake_count <= '0;
@@ -77,46 +96,58 @@ module trim_sar #(
         end
     end
 
+    // Input registers
+    always_ff @(posedge CLK or negedge reset_n) begin
+        if (!reset_n) begin
+            cal_start_sample <= 1'b0;
+            dout_sample <= '0;
+        end else begin
+            cal_start_sample <= CAL_START;
+            dout_sample <= DOUT;
+        end
+    end
+
     // Calibration request
-    always_ff @(posedge CLK or negedge RST_N) begin
-        if (!RST_N) begin
+    always_ff @(posedge CLK or negedge reset_n) begin
+        if (!reset_n) begin
             cal_start_last <= 1'b0;
             request <= 1'b0;
         end else begin
-            cal_start_last <= CAL_START;
+            cal_start_last <= cal_start_sample;
             if (start)
                 request <= 1'b0;
-            else if (CAL_START && !cal_start_last && !CAL && !settling)
+            else if (asked && !CAL && !settling)
                 request <= 1'b1;
         end
     end
 
-    // Search
-    always_ff @(posedge CLK or negedge RST_N) begin
-        if (!RST_N) begin
+    // Search. A slot counts the edges since the trial was applied. The sample registered at
+    // slot 1 is the fire that had too little time to settle, and the next VOTES are counted.
+    always_ff @(posedge CLK or negedge reset_n) begin
+        if (!reset_n) begin
             CAL <= 1'b0;
             settling <= 1'b0;
-            settle_count <= '0;
+            settle_count <= 1'b0;
             probe <= '0;
-            vote <= '0;
+            slot <= '0;
             ones <= '0;
             trial <= '0;
         end else if (start) begin
             CAL <= 1'b1;
             probe <= 5'b10000;
-            vote <= '0;
+            slot <= '0;
             ones <= '0;
             for (int c = 0; c < 8; c++)
                 trial[c] <= 5'b10000;
         end else if (CAL) begin
             if (pd_sync) begin
                 CAL <= 1'b0;
-            end else if (vote == COUNT_BITS'(VOTES - 1)) begin
-                vote <= '0;
+            end else if (slot == SLOT_BITS'(SLOTS - 1)) begin
+                slot <= '0;
                 probe <= probe >> 1;
                 for (int c = 0; c < 8; c++) begin
                     ones[c] <= '0;
-                    if (int'(ones[c]) + int'(DOUT[c]) <= VOTES / 2)
+                    if (int'(ones[c]) + int'(dout_sample[c]) <= VOTES / 2)
                         trial[c] <= (trial[c] & ~probe) | (probe >> 1);
                     else
                         trial[c] <= trial[c] | (probe >> 1);
@@ -124,31 +155,32 @@ module trim_sar #(
                 if (probe[0]) begin
                     CAL <= 1'b0;
                     settling <= 1'b1;
-                    settle_count <= '0;
+                    settle_count <= 1'b0;
                 end
             end else begin
-                vote <= vote + 1'b1;
-                for (int c = 0; c < 8; c++)
-                    ones[c] <= ones[c] + DOUT[c];
+                slot <= slot + 1'b1;
+                if (slot >= SLOT_BITS'(2))
+                    for (int c = 0; c < 8; c++)
+                        ones[c] <= ones[c] + dout_sample[c];
             end
         end else if (settling) begin
-            // Any PD seen here abandons the search before the commit
-            if (pd_sync || settle_count == 2'(COMMIT_WAIT - 1))
+            // Any PD seen here abandons the search before the write
+            if (pd_sync || settle_count == 1'(COMMIT_WAIT - 1))
                 settling <= 1'b0;
             else
-                settle_count <= settle_count + 1'b1;
+                settle_count <= 1'b1;
         end
     end
 
     // Code registers
-    always_ff @(posedge CLK or negedge RST_N) begin
-        if (!RST_N) begin
+    always_ff @(posedge CLK or negedge reset_n) begin
+        if (!reset_n) begin
             CAL_DONE <= 1'b0;
             code_sign <= '0;
             code_magnitude <= '0;
         end else if (start) begin
             CAL_DONE <= 1'b0;
-        end else if (settling && !pd_sync && settle_count == 2'(COMMIT_WAIT - 1)) begin
+        end else if (settling && !pd_sync && settle_count == 1'(COMMIT_WAIT - 1)) begin
             CAL_DONE <= 1'b1;
             for (int c = 0; c < 8; c++)
                 {code_sign[c], code_magnitude[c]} <= sign_magnitude(rounded(trial[c]));

@@ -35,7 +35,7 @@ def document(result, corner, command, targets, calibration):
         "conditions": {name: rounded(figures) for name, figures in result["checked"].items()},
     }
     data["internal_targets"] = rounded(targets)
-    data["calibration"] = rounded(calibration)
+    data["calibration"] = {name: rounded(factors) for name, factors in calibration.items()}
     data["run"] = {"wall_s": round(result["wall_s"], 1), "cpu_s": round(result["cpu_s"], 1)}
     return data
 

@@ -177,7 +177,7 @@ def resolve(sizes, condition, split=0.05):
     return spice.Deck(f"resolve_{condition.name}", "\n".join(body), control, ["delay_x", "delay_y", "energy"])
 
 
-def trim_step(sizes, condition, guess_mv, code=1, half=False, iterations=10):
+def trim_step(sizes, condition, guess_mv, code=1, half=False, iterations=9):
     """Input split that balances the latch with code units on TP, by bisection inside one run.
 
     At each split the latch fires once and the sign of X - Y just before the end of the

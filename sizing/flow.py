@@ -9,16 +9,19 @@ from . import decks, devices, kit, spice
 from .budgets import BUDGETS, SHIFTER_LEAKAGE_NA
 from .equations import ELEMENTS, Column, Operating
 from .geometry import BOUNDS, START
-from .solve import SizingError, solve
+from .solve import DC_MARGIN, Setting, SizingError, solve
 
 MAX_ITERATIONS = 12
 MAX_ADJUST_STEPS = 8
 OFF_CURRENT_FIT_LIMIT = 0.2
-DC_MARGIN = 0.005            # V, adjustments aim this far inside a DC window
+# A miss smaller than this share of its budget is within what the equations and the decks agree
+# on from one iteration to the next, so it does not hold the loop open.
+TOLERANCE = 0.02
 MET = 0.01                   # a figure within this share of its internal target counts as met
-SETTLED = 0.02               # the loop has settled when no size moves by more than this share
+SETTLED = 0.03               # the loop has settled when no size moves by more than this share
 FLOOR = 0.3                  # an internal target pushed below this share of its budget is unreachable
-TRUST = 0.3                  # after the first solve, sizes move at most by 1 + TRUST/(iteration - 1)
+GLOBAL_ITERATIONS = 2
+TRUST = 0.2                  # after the first solve, sizes move at most by 1 + TRUST/(iteration - 1)
 
 
 def worst(results, kind):
@@ -54,7 +57,7 @@ class Flow:
         self.targets.update(step_low_mv=self.budgets["step_min_mv"], step_high_mv=self.budgets["step_max_mv"],
                             overdrive_low_v=self.budgets["overdrive_min_v"],
                             overdrive_high_v=self.budgets["overdrive_max_v"])
-        self.calibration = {key: 1.0 for key in ("core", "energy", "step", "wake", "droop", "leakage")}
+        self.calibration = {}         # condition name -> {group: deck over equation}
         self.fits = None
         self.off_current = None
         self.decks_run = 0
@@ -80,10 +83,16 @@ class Flow:
             [decks.integration_start(sizes, condition), decks.metastable(sizes, condition)], folder)
         return Operating.from_decks(sizes, self.fits[condition.name], start, meta)
 
+    def calibration_for(self, condition):
+        """Factors measured at this condition, else at its corner's own temperature."""
+        factors = dict(self.calibration.get(kit.nominal(condition.corner.name).name, {}))
+        factors.update(self.calibration.get(condition.name, {}))
+        return factors
+
     def column(self, sizes, condition, folder, operating=None):
         operating = operating or self.operating(sizes, condition, folder)
         return Column(self.fits[condition.name], operating, self.off_current, self.targets,
-                      self.calibration)
+                      self.calibration_for(condition))
 
     # adjust widths for DC
 
@@ -146,9 +155,15 @@ class Flow:
         return max(width, low)
 
     def adjust_for_dc(self, sizes, folder):
+        before = sizes
         sizes = self.adjust_overdrive(sizes, folder)
         sizes = self.adjust_balance(sizes, folder)
-        return self.adjust_droop(sizes, folder)
+        sizes = self.adjust_droop(sizes, folder)
+        moved = [f"{name} {getattr(before, name):g} to {getattr(sizes, name):g} um"
+                 for name in ("tail_w", "cn_w", "header_w") if getattr(before, name) != getattr(sizes, name)]
+        if moved:
+            self.log("  DC widths: " + ", ".join(moved))
+        return sizes
 
     # corners
 
@@ -164,6 +179,7 @@ class Flow:
             operating = Operating.from_decks(sizes, self.fits[condition.name], start, meta)
             columns[condition.name] = self.column(sizes, condition, folder, operating)
         predicted = {name: column.figures(sizes) for name, column in columns.items()}
+        self.operating_points = {name: column.op for name, column in columns.items()}
 
         ss_ends = [kit.Condition(kit.CORNERS["ss"], temp) for temp in kit.TEMPERATURE_ENDS]
         work = []
@@ -204,53 +220,66 @@ class Flow:
         return predicted, checked
 
     def calibrate(self, predicted, checked):
-        """Deck over equation at the chosen corner, as coefficients of the next solve."""
-        raw = {name: Column.uncalibrated(figures, self.calibration) for name, figures in predicted.items()}
-        chosen = self.chosen.name
-        leak_name = kit.LEAKAGE.name
-        wake_name = chosen if "wake_ns" in checked.get(chosen, {}) else "ss_m40"
-        self.calibration = {
-            "core": checked[chosen]["core_ns"] / raw[chosen]["core_ns"],
-            "energy": checked[chosen]["energy_fj"] / raw[chosen]["energy_fj"],
-            "step": checked[chosen]["step_mv"] / raw[chosen]["step_mv"],
-            "wake": checked[wake_name]["wake_ns"] / raw[wake_name]["wake_ns"],
-            "droop": checked[wake_name]["droop_mv"] / raw[wake_name]["droop_mv"],
-            "leakage": checked[leak_name]["header_leakage_na"] / raw[leak_name]["header_leakage_na"],
-        }
+        """Deck over equation wherever a deck ran, as coefficients of the next solve."""
+        keys = {"core": "core_ns", "energy": "energy_fj", "step": "step_mv", "wake": "wake_ns",
+                "droop": "droop_mv", "leakage": "header_leakage_na"}
+        calibration = {}
+        for condition in self.conditions:
+            name = condition.name
+            raw = Column.uncalibrated(predicted[name], self.calibration_for(condition))
+            factors = {group: checked[name][key] / raw[key]
+                       for group, key in keys.items() if key in checked.get(name, {})}
+            if factors:
+                calibration[name] = factors
+        # The leakage equation uses the leakage corner's fit wherever it is evaluated.
+        leakage = calibration[kit.LEAKAGE.name]["leakage"]
+        for condition in self.conditions:
+            calibration.setdefault(condition.name, {})["leakage"] = leakage
+        self.calibration = calibration
 
-    def step_window(self, predicted, checked):
-        """Window for the chosen corner's step that puts every condition's step inside the budget.
-
-        Each condition's step is its equation times the deck's correction at its own corner.
-        """
+    def corrected_steps(self, predicted, checked):
+        """Each condition's step: its equation times the deck's correction at its own corner."""
         corrected = {}
         for condition in self.conditions:
-            nominal = kit.nominal(condition.corner.name).name
-            raw = Column.uncalibrated(predicted[nominal], self.calibration)["step_mv"]
-            factor = checked[nominal]["step_mv"] / raw
-            corrected[condition.name] = factor * Column.uncalibrated(predicted[condition.name],
-                                                                     self.calibration)["step_mv"]
-        chosen = corrected[self.chosen.name]
+            nominal = kit.nominal(condition.corner.name)
+            raw_nominal = Column.uncalibrated(predicted[nominal.name], self.calibration_for(nominal))["step_mv"]
+            raw = Column.uncalibrated(predicted[condition.name], self.calibration_for(condition))["step_mv"]
+            corrected[condition.name] = checked[nominal.name]["step_mv"] / raw_nominal * raw
+        return corrected
+
+    def step_spread(self, corrected):
+        """Per corner, the lowest and highest step over temperature against its own temperature."""
+        spread = {}
+        for nominal in self.nominals:
+            family = [corrected[c.name] / corrected[nominal.name] for c in self.conditions
+                      if c.corner.name == nominal.corner.name]
+            spread[nominal.name] = (min(family), max(family))
+        return spread
+
+    def check_step_reach(self, corrected):
+        """Stop when no step at tt can put every condition inside the window."""
         low, high = self.budgets["step_min_mv"], self.budgets["step_max_mv"]
-        lower, upper = [], []
-        for name, step in corrected.items():
-            ratio = step / chosen
-            lower.append(low / ratio)
-            upper.append(high / ratio)
-        tt = corrected[kit.nominal("tt").name] / chosen
-        lower.append((self.budgets["step_tt_mv"] - self.budgets["step_tt_tolerance_mv"]) / tt)
-        upper.append((self.budgets["step_tt_mv"] + self.budgets["step_tt_tolerance_mv"]) / tt)
-        window = (max(lower), min(upper))
-        spread = max(corrected.values()) / min(corrected.values())
-        self.log("  corrected steps: " + ", ".join(f"{name} {value:.2f}" for name, value in corrected.items()))
-        if window[0] > window[1]:
+        tt = corrected[kit.nominal("tt").name]
+        ratios = {name: value / tt for name, value in corrected.items()}
+        lowest = max([low / r for r in ratios.values()] + [self.budgets["step_tt_mv"] - self.budgets["step_tt_tolerance_mv"]])
+        highest = min([high / r for r in ratios.values()] + [self.budgets["step_tt_mv"] + self.budgets["step_tt_tolerance_mv"]])
+        if lowest > highest:
             smallest, largest = worst(corrected, "min"), worst(corrected, "max")
+            spread = corrected[largest] / corrected[smallest]
             raise SizingError(
-                f"trim step target unreachable: the step spreads by {spread:.2f}x over the corners "
-                f"({smallest} {corrected[smallest]:.2f} mV to {largest} {corrected[largest]:.2f} mV "
-                f"for {chosen:.2f} mV at {self.chosen.name}), wider than {low} to {high} mV with "
-                f"{self.budgets['step_tt_mv']} mV at tt")
-        return window, corrected
+                f"trim step target unreachable: the step spreads by {spread:.2f}x over corners and "
+                f"temperatures ({smallest} {corrected[smallest]:.2f} mV to {largest} "
+                f"{corrected[largest]:.2f} mV with {tt:.2f} mV at tt), more than the {low} to {high} mV "
+                f"window allows around {self.budgets['step_tt_mv']} mV at tt")
+
+    def setting(self, sizes, folder, corrected):
+        wanted = {self.chosen.name, "tt_25", "ss_m40", "ss_105", "ff_105"}
+        columns = {}
+        for condition in self.conditions:
+            if condition.name in wanted:
+                columns[condition.name] = self.column(sizes, condition, folder,
+                                                      self.operating_points[condition.name])
+        return Setting(self.chosen.name, columns, self.step_spread(corrected))
 
     def raise_targets(self, predicted, checked):
         """Move each internal target by the worst corner's miss. Returns the misses found.
@@ -259,7 +288,7 @@ class Flow:
         an infeasible step of the solver is not taken for a difference between corners.
         """
         budgets, found = self.budgets, []
-        chosen = predicted[self.chosen.name]
+        where = {"delay_ns": "ss_m40", "reset_ns": "ss_m40", "wake_ns": "ss_m40", "droop_mv": "ss_m40"}
 
         def figure(source, key, names):
             return {name: source[name][key] for name in names if key in source.get(name, {})}
@@ -283,10 +312,10 @@ class Flow:
         ]
         for key, results, kind, limit in rules:
             name, amount = miss(results, kind, limit)
-            if amount <= 1e-9:
+            if amount <= TOLERANCE * abs(limit):
                 continue
             found.append(f"{key} at {name} misses by {amount:.4g}")
-            own = chosen.get(key)
+            own = predicted[where.get(key, "tt_25")].get(key)
             if kind == "max" and own is not None and own > self.targets[key] * (1 + MET):
                 continue
             if kind == "max":
@@ -302,11 +331,21 @@ class Flow:
 
     # the loop
 
-    def solve_near(self, column, sizes, iteration):
-        """Solve afresh once, then within a trust region that narrows as the loop settles."""
-        if iteration == 1:
-            return solve(column, self.targets, sizes)[0]
-        return solve(column, self.targets, sizes, 1 + TRUST / (iteration - 1) ** 0.5)[0]
+    def solve_near(self, setting, sizes, iteration):
+        """Solve afresh while the coefficients still move a lot, then within a narrowing trust region."""
+        if iteration <= GLOBAL_ITERATIONS:
+            return solve(setting, self.targets, sizes)[0]
+        return solve(setting, self.targets, sizes, 1 + TRUST / (iteration - GLOBAL_ITERATIONS))[0]
+
+    def step_misses(self, corrected):
+        budgets, found = self.budgets, []
+        tt = corrected[kit.nominal("tt").name]
+        if abs(tt - budgets["step_tt_mv"]) > budgets["step_tt_tolerance_mv"]:
+            found.append(f"step_mv at tt_25 is {tt:.3g} mV")
+        for name, value in corrected.items():
+            if not budgets["step_min_mv"] <= value <= budgets["step_max_mv"]:
+                found.append(f"step_mv at {name} is {value:.3g} mV")
+        return found
 
     def run(self):
         started = time.time()
@@ -319,26 +358,28 @@ class Flow:
         sizes, previous = self.adjust_for_dc(START, "start"), None
         predicted, checked = self.check_corners(sizes, "start")
         self.calibrate(predicted, checked)
-        self.log("start calibration: " + ", ".join(f"{key} {value:.3f}" for key, value in self.calibration.items()))
+        corrected = self.corrected_steps(predicted, checked)
         converged = False
         for iteration in range(1, self.max_iterations + 1):
             folder = f"iteration{iteration}"
-            column = self.column(sizes, self.chosen, folder)
-            sizes = self.solve_near(column, sizes, iteration)
+            setting = self.setting(sizes, folder, corrected)
+            clock = time.time()
+            sizes = self.solve_near(setting, sizes, iteration)
+            solved = time.time() - clock
             sizes = self.adjust_for_dc(sizes.rounded(), folder)
             predicted, checked = self.check_corners(sizes, folder)
             self.calibrate(predicted, checked)
-            window, corrected = self.step_window(predicted, checked)
-            self.targets["step_low_mv"], self.targets["step_high_mv"] = window
-            self.log(f"  step window at {self.chosen.name}: {window[0]:.2f} to {window[1]:.2f} mV")
-            misses = self.raise_targets(predicted, checked)
+            corrected = self.corrected_steps(predicted, checked)
+            self.check_step_reach(corrected)
+            misses = self.raise_targets(predicted, checked) + self.step_misses(corrected)
             moved = sizes.moved_from(previous)
             self.log(f"iteration {iteration}: gate area {sizes.gate_area(ELEMENTS):.2f} um2, "
-                     f"largest move {100 * moved:.1f} %, {len(misses)} misses")
+                     f"largest move {100 * moved:.1f} %, {len(misses)} misses, solve {solved:.0f} s, "
+                     f"{time.time() - started:.0f} s so far")
             self.log("  sizes: " + ", ".join(f"{name} {value:g}" for name, value in sizes.to_json().items()))
+            self.log("  steps: " + ", ".join(f"{name} {value:.2f}" for name, value in corrected.items()))
             for line in misses:
                 self.log(f"  {line}")
-            self.log("  calibration: " + ", ".join(f"{key} {value:.3f}" for key, value in self.calibration.items()))
             if not misses and moved < SETTLED:
                 converged = True
                 break

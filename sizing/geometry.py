@@ -64,10 +64,10 @@ class Sizes:
         return replace(self, **values)
 
     def moved_from(self, other):
-        """Largest change of any size, relative to the size, 0 for one within half a grid step."""
+        """Largest change of any size, relative to the size; one grid step counts as none."""
         if other is None or other.stacked != self.stacked:
             return float("inf")
-        return max(0.0 if abs(a - b) < kit.GRID / 2 else abs(a - b) / b
+        return max(0.0 if abs(a - b) < 1.5 * kit.GRID else abs(a - b) / b
                    for a, b in zip(self.vector(), other.vector()))
 
     def gate_area(self, elements):

@@ -1,5 +1,6 @@
 trim_sar through d_cosim with behavioural columns: calibration, then stop, alter and resume
 
+.param vdd=1.8
 .param vdd_ao=1.8
 .include $ROOT/rtl/trim_sar_cosim.spice
 
@@ -20,7 +21,7 @@ adrive [d_out] [DOUT] column_drive
 
 vao vdd_ao 0 {vdd_ao}
 vclk clk 0 pulse(0 {vdd_ao} 0 50p 50p 2.45n 5n)
-vsae sae 0 pulse(0 {vdd_ao} 2.6n 50p 50p 2.15n 5n)
+vsae sae 0 pulse(0 {vdd} 2.6n 50p 50p 2.15n 5n)
 vrst rst_n 0 pwl(0 0 11n 0 11.05n {vdd_ao})
 vpd pd 0 pwl(0 {vdd_ao} 21n {vdd_ao} 21.05n 0)
 vcal cal_start 0 pwl(0 0 101n 0 101.05n {vdd_ao} 111n {vdd_ao} 111.05n 0
@@ -71,7 +72,7 @@ let out_high_v = v(cal_done)[last]
 echo "codes: $&code"
 print codes_wrong cal_done_first out_high_v
 
-* CAL from edge 105 ns for five cycles and CAL_DONE three cycles after, both about 0.36 ns late through the bridges
+* CAL from edge 110 ns for 15 cycles and CAL_DONE 17 cycles after its rise, both about 0.36 ns late through the bridges
 meas tran cal_rise when v(cal)={vdd_ao/2} rise=1
 meas tran cal_fall when v(cal)={vdd_ao/2} fall=1
 meas tran cal_done_rise when v(cal_done)={vdd_ao/2} rise=1

@@ -90,7 +90,7 @@ module trim_sar_reset_tb;
         CAL_START = 1'b1;
         sample_cycles(1, "request");
         CAL_START = 1'b0;
-        sample_cycles(12, "calibration");
+        sample_cycles(22, "calibration");
 
         // Reset in the middle of a search, with the inputs going unknown at the same time
         CAL_START = 1'b1;

@@ -9,9 +9,10 @@ module trim_sar_tb;
     localparam real PERIOD = 5.0;
     localparam real SAE_AT = 2.6;
     localparam real RESOLVE = 1.2;
+    localparam real SETTLE = 5.0;
     localparam int WAKE_CYCLES = 8;
-    localparam int SEARCH_CYCLES = 5 * VOTES;
-    localparam int DONE_CYCLES = SEARCH_CYCLES + 3;
+    localparam int SEARCH_CYCLES = 5 * (VOTES + 2);
+    localparam int DONE_CYCLES = SEARCH_CYCLES + 2;
 
     logic        CLK = 1'b0;
     logic        RST_N;
@@ -49,11 +50,13 @@ module trim_sar_tb;
         return $rtoi($floor(t / PERIOD + 1e-6));
     endfunction
 
-    // Column model
+    // Column model. A fire less than SETTLE after the trim code changed reads at random,
+    // because the trim array has not finished decoding the new code.
     real        trip[8];
     real        step[8];
     bit         noisy = 1'b0;
-    int         fire_index = 0;
+    real        code_time = 0.0;
+    int         settled_fires = 0;
     logic [7:0] latch = 8'h00;
     int         seed = 7;
 
@@ -61,19 +64,27 @@ module trim_sar_tb;
         return TS[c] ? -int'(TM[4*c +: 4]) : int'(TM[4*c +: 4]);
     endfunction
 
+    always @(CAL or TS or TM) begin
+        code_time = $realtime;
+        settled_fires = 0;
+    end
+
     always @(posedge CLK) begin : column_fire
         logic [7:0] decision;
+        bit         settled;
         #(SAE_AT);
+        settled = $realtime - code_time >= SETTLE;
+        if (settled)
+            settled_fires++;
         for (int c = 0; c < 8; c++) begin
-            if (PD)
+            if (PD || !settled)
                 decision[c] = $random(seed);
             else
                 decision[c] = 0.0 > trip[c] + code(c) * step[c] + (CAL ? step[c] / 2 : 0.0);
-            // One wrong fire in every VOTES, a different one for each column
-            if (noisy && CAL && fire_index % VOTES == c % VOTES)
+            // One wrong fire in every VOTES settled ones, a different one for each column
+            if (noisy && CAL && settled && (settled_fires - 1) % VOTES == c % VOTES)
                 decision[c] = !decision[c];
         end
-        fire_index = CAL ? fire_index + 1 : 0;
         #(RESOLVE);
         latch = decision;
     end
@@ -164,11 +175,11 @@ module trim_sar_tb;
         wait_edges(WAKE_CYCLES + 4);
     endtask
 
-    // One search from a request raised now, accepted at the next edge
+    // One search from a request raised now, sampled at the next edge and started at the one after
     task automatic calibrate(input bit expect_commit, input string what);
         int rises = cal_rises;
         int dones = done_rises;
-        int start_edge = edge_of($realtime) + 1;
+        int start_edge = edge_of($realtime) + 2;
         CAL_START = 1'b1;
         wait_edges(1);
         CAL_START = 1'b0;

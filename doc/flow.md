@@ -1,0 +1,114 @@
+# Trim logic through the OpenROAD flow
+
+`trim_sar` is placed and routed on sky130hd by the kit's stock OpenROAD-flow-scripts. `make flow` runs `flow/run.sh`, which takes `rtl/trim_sar.sv` from synthesis to a routed database in `build/flow/` (not committed), times that database with OpenSTA at a slow and a fast corner, one corner per session, and runs the detailed router's rule check on it. It prints three figures, which the bench `flow` of the sign-off configuration holds to the specification.
+
+```
+route_violations = 0
+slack_slow_ns = 0.1228
+slack_fast_ns = 0.0898
+```
+
+The slack at a corner is the worst of setup (with recovery) and hold (with removal), with the derates of the SDC (0.95 early and 1.05 late on cells and nets) and the parasitics that OpenRCX extracted from the routed database. The violation count is the number of markers that `check_drc` leaves in the final database, and it must agree with the report that `check_drc` writes. A missing log or figure, a tool error or a disagreement stops the script with a message and no figures (`flow/figures.py`, tested by `tests/test_flow.py`).
+
+## Flow settings
+
+The settings are in `flow/config.mk`. Everything else is the platform's default.
+
+| Setting | Value | Reason |
+|---|---|---|
+| SYNTH_HDL_FRONTEND | slang | Yosys reads the SystemVerilog with its built-in `read_slang`, as `make logic-test` does. A `.sv` file alone would go to `read_verilog -sv`. |
+| ABC_CLOCK_PERIOD_IN_PS | 5000 | The flow otherwise copies the text after `-period` in the SDC, which is a Tcl variable here. |
+| CORNERS | slow fast | Repair sees both corners at once. |
+| SLOW_LIB_FILES | `sky130_fd_sc_hd__ss_n40C_1v60.lib` | See below. |
+| FAST_LIB_FILES | `sky130_fd_sc_hd__ff_n40C_1v95.lib` | See below. |
+| CORE_UTILIZATION, PLACE_DENSITY | 40 %, 0.55 | The block is small and routes clean at these values. |
+| SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 0.05 ns | Covers the step from placement estimates to extracted parasitics. |
+| SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, `flow/post_cts.tcl` | Port delays count from the mean clock arrival at the registers, which is known only once the tree is built. After CTS we read the SDC again with `::clock_tree_built` set, then run `repair_timing` and detailed placement. The flow has unset SDC_FILE by then, so the path is passed as TRIM_SAR_SDC. |
+| OR_SEED | 1 | Fixed seed for the detailed router. |
+| NUM_CORES | 2 | Set by `flow/run.sh` unless NUM_CORES is given. |
+
+## Corners
+
+The logic runs from the always-on supply at 1.62 to 1.98 V and −40 to 105 °C. The kit's hd libraries stop at 1.60 V for ss and at 1.95 V for ff, and the hot ones are characterised at 100 °C, so no library lies exactly on a corner of that range. We take the library at or just outside each end and choose the temperature by timing the routed database with both candidates (the database of the results below, same SDC, one OpenSTA session for each library).
+
+| Library | Worst setup (ns) | Worst hold (ns) | Used as |
+|---|---|---|---|
+| ss_n40C_1v60 | 0.123 | 0.129 | slow |
+| ss_100C_1v60 | 0.250 | 0.266 | |
+| ff_n40C_1v95 | 0.754 | 0.090 | fast |
+| ff_100C_1v95 | 0.757 | 0.115 | |
+
+At 1.60 V the cells are slower cold than hot, so the slow corner is the cold one, which is also the specification's slow corner (1.62 V, −40 °C). At the fast end the cold library gives the lower hold slack. It is 30 mV below 1.98 V. Timing the database of the earlier one-decision-a-period logic with `ff_n40C_1v76` as well (no derate) showed cell and clock delays falling by about 14 % over those 190 mV and the hold slack by 12 ps, so the last 30 mV are worth about 2 % of delay, inside the 5 % early derate, and about 2 ps of hold slack.
+
+## Port constraints
+
+The SDC (`flow/trim_sar.sdc`) sets a 200 MHz clock on CLK with 0.2 ns of setup and 0.05 ns of hold uncertainty. Port delays are given against `at_mean_arrival clk` from the sign-off tool's SDC helpers, so they count from the mean clock arrival at the registers, before and after the tree alike.
+
+| Port | Min (ns) | Max (ns) | Driver or load | Basis |
+|---|---|---|---|---|
+| DOUT[7:0] | 2.6 | 3.8 | `lpflow_inputiso0p_1` | DOUT holds the last decision until SAE rises 2.6 ns after CLK, and is valid 1.2 ns later. |
+| CAL_START | 0.1 | 2.0 | `buf_4` | Synchronous request from the memory's control logic. |
+| RST_N, PD | | 2.5 (path) | `buf_4` | Asynchronous. A max delay of half a period with no hold or removal check. |
+| CAL, TS, TM | 0 | 5.0 − 2.6 + decode, over two periods | 50, 30, 20 fF | The trim array must have decoded the code before the SAE that reads it. |
+| CAL_DONE | 0 | 2.0 | 10 fF | Leaves the macro. |
+
+RST_N and PD each reach only their own two-flop synchroniser. The reset synchroniser clears every other register asynchronously and releases them at a clock edge, so the release is timed by recovery and removal checks like any register path.
+
+Apart from the asynchronous inputs, the only timing exception is on CAL, TS and TM, a multicycle path of two periods for setup with the hold check kept on the launching edge. It holds because the logic never counts the fire of the period in which a trial code changes, and the memory reads no column before it has registered CAL_DONE, which rises with the written codes (Trim logic, Timing of a calibration). A code launched at an edge is therefore first read by the SAE 7.6 ns later, and the port must deliver it 7.6 ns minus the decode time after that edge. DOUT and CAL_START are single-cycle paths, each into one register with no logic in front.
+
+The loads are the gate area of the trim array's inputs in `design/trim_array.spice` (about 15 fF on TS and 2 fF on each TM bit and on CAL per column) plus about 100 µm of wire.
+
+The decode time is the delay from the logic's port, through a `buf_4` and 15 fF of wire, to the midpoint of the slowest unit driver in one trim array. `flow/trim_decode.sp` measures it with transistors (`cd flow && ngspice -b trim_decode.sp` prints `decode_ns`). The deck is set for the slow corner, and the other rows come from the same deck with its `.lib` corner, `vao` and `.temp` lines changed.
+
+| Corner | decode_ns |
+|---|---|
+| ss, 1.62 V, −40 °C | 1.52 |
+| ss, 1.62 V, 105 °C | 1.41 |
+| tt, 1.80 V, 25 °C | 0.80 |
+| ff, 1.98 V, −40 °C | 0.49 |
+| ff, 1.98 V, 105 °C | 0.53 |
+
+The SDC takes 1.55 ns when the slow corner is timed and 0.55 ns at the fast one (the variable TRIM_SAR_CORNER, set by `flow/run.sh`). The flow itself loads both corners in one session and gets the slow value.
+
+## Results
+
+The figures at the top come from `signoff sim signoff/klovis_sense.toml flow` on this machine, and a run of `bash flow/run.sh` just before it gave the same three figures. All three rows are met.
+
+| Figure | Value |
+|---|---|
+| route_violations | 0 |
+| slack_slow_ns | 0.1228 |
+| slack_fast_ns | 0.0898 |
+| run time (wall, 2 cores) | 3 min 29 s and 3 min 45 s in the two runs, of which global routing 34 s and detailed routing 1 min 46 s and 2 min 0 s |
+| standard cells | 759 without tap cells, including 118 flip-flops (698 cells and 6441 µm² after synthesis) |
+| cell area | 7737 µm² with 216 tap cells, 49 % of the core |
+| die | 128.9 µm × 128.9 µm |
+
+Worst slack of each path group in the same database, from an OpenSTA session on it with the flow's SDC at each corner:
+
+| Paths | Slow setup (ns) | Slow hold (ns) | Fast setup (ns) | Fast hold (ns) |
+|---|---|---|---|---|
+| registers to CAL, TS, TM | 1.788 | 1.456 | 5.719 | 0.411 |
+| DOUT to dout_sample | 0.123 | 2.880 | 0.754 | 2.656 |
+| CAL_START to cal_start_sample | 1.973 | 0.342 | 2.578 | 0.141 |
+| register to register | 0.968 | 0.627 | 3.707 | 0.157 |
+| reset release (recovery, removal) | 2.466 | 0.129 | 4.092 | 0.090 |
+| registers to CAL_DONE | 1.446 | 1.167 | 2.377 | 0.323 |
+| RST_N, PD (max delay) | 1.877 | | 2.336 | |
+
+The slow corner is now set by DOUT, whose 1.2 ns window holds the flow's input buffer (a `clkdlybuf4s15_1`, 0.39 ns) and the register's setup. The fast corner is set by the removal check of the reset release.
+
+## Slow-corner miss of the one-decision-a-period logic
+
+The first logic applied one trial code per CLK period, let the columns fire on it 2.6 ns later and judged DOUT at the next edge through two gates in front of the trial registers. Its flow run gave slack_slow_ns = −2.511 (registers to CAL, TS, TM), with −0.341 on DOUT and −0.006 on CAL_START, while route_violations = 0 and slack_fast_ns = 0.1074 were met.
+
+The miss came from the schedule, not from the flow. At ss, 1.60 V and −40 °C a `dfrtp_1` takes about 0.79 ns from clock to Q and an output `buf_4` about 0.43 ns. The trim code had 2.6 − 1.55 − 0.2 = 0.85 ns from the register clock to the port, so even a register that drove the port directly would miss by about 0.4 ns, and the sign-magnitude conversion and the CAL multiplexer brought the path to about 3.3 ns. Two variants of the flow (MATCH_CELL_FOOTPRINT = 0 with ABC_CLOCK_PERIOD_IN_PS = 2500, and the same at CORE_UTILIZATION = 60 and PLACE_DENSITY = 0.75) moved the slack by less than 60 ps.
+
+The fix gives every trial code the period after the one in which it changes, registers DOUT and CAL_START with no logic in front, and times CAL, TS and TM over two periods. A calibration now takes 18 cycles from the registered CAL_START edge to CAL_DONE at VOTES = 1, instead of 8.
+
+## Notes on the tools
+
+- The router's own report, `5_route_drc.rpt`, is empty both for a clean route and when nothing was checked. We run `check_drc` on the final database instead, and the marker category that it creates shows that the check ran. Moving one placed cell onto another gave four markers and four listed violations (the case in `tests/cases/flow/`).
+- With a `-reference_pin`, an input delay carries the reference register's clock latency even under `set_max_delay -ignore_clock_latency` (0.96 ns on PD in an early run of this flow). The asynchronous inputs therefore get a plain `-clock clk` input delay.
+- The platform sets MATCH_CELL_FOOTPRINT = 1 after the design's configuration is read, so a variant that clears it must set it on the command line.
+- The GDS is not checked by KLayout or Magic here. The routed figure is the router's own rule check.
