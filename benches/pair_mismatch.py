@@ -1,16 +1,17 @@
 #!/usr/bin/env python3
-"""Mismatch of the latch's input pair: 30 kit samples against the kit's own sigma expression.
+"""Mismatch of the latch's input pair: 30 kit samples against the sigma that the sizing flow predicts.
 
 Writes doc/pair_mismatch.md. The pair is read from design/sa_latch.spice (xinp).
 """
 
-import os
-import pathlib
 import re
 import statistics
 import sys
 
 from ngspice_tools import ROOT, BenchError, deck, kit_header, run, values
+
+sys.path.insert(0, str(ROOT))
+from sizing.kit import KitError, mismatch_law  # noqa: E402
 
 SAMPLES = 30
 AGREEMENT = 0.15
@@ -26,14 +27,12 @@ def pair_size():
     return width, length
 
 
-def kit_sigma_mv(width, length):
-    """Sigma of one nfet_01v8 threshold: the kit's mismatch term with its geometry factors."""
-    text = (pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/continuous/models_global.spice").read_text()
-    match = re.search(r"sw_mm_vth0_sky130_fd_pr__nfet_01v8\s*=\s*([\d.eE+-]+)", text)
-    if not match:
-        raise BenchError("models_global.spice has no nfet_01v8 mismatch term")
-    factors = (0.008 * 8 / length + 0.992) * (0.035 * 7 / width + 0.965) * (0.001 * 56 / (width * length) + 0.999)
-    return 1000 * float(match[1]) / (width * length) ** 0.5 * factors
+def sizer_sigma_mv(width, length):
+    """Sigma of one nfet_01v8 threshold by the sizing flow's reading of the kit's mismatch law."""
+    try:
+        return 1000 * mismatch_law("sky130_fd_pr__nfet_01v8").sigma_vt(width, length)
+    except KitError as error:
+        raise BenchError(str(error)) from error
 
 
 def sample(seed, width, length):
@@ -49,7 +48,7 @@ def main():
     try:
         width, length = pair_size()
         differences = [sample(seed, width, length) for seed in range(1, SAMPLES + 1)]
-        expected = 2 ** 0.5 * kit_sigma_mv(width, length)
+        expected = 2 ** 0.5 * sizer_sigma_mv(width, length)
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -58,9 +57,9 @@ def main():
     verdict = "within" if abs(error) <= AGREEMENT else "outside"
     text = (f"# Input pair mismatch\n\nThe input pair xinp/xinn ({width} um by {length} um) was simulated in {SAMPLES} "
             f"mismatch samples of the kit at tt, 25 C (`make pair-mismatch`, benches/pair_mismatch.py, schematic). "
-            f"The threshold difference at 10 uA each has a sigma of {measured:.2f} mV. The kit's own expression, "
-            f"with its geometry factors, gives {expected:.2f} mV for the pair, so the run is {100 * error:+.1f} % "
-            f"off, {verdict} the 15 % that the sizer is held to.\n")
+            f"The threshold difference at 10 uA each has a sigma of {measured:.2f} mV. The sizing flow's mismatch "
+            f"law (the kit's expression with its geometry factors) predicts {expected:.2f} mV for the pair, so the "
+            f"run is {100 * error:+.1f} % off, {verdict} the 15 % that the sizer is held to.\n")
     (ROOT / "doc" / "pair_mismatch.md").write_text(text)
     print(text)
     return 0 if abs(error) <= AGREEMENT else 1

@@ -28,8 +28,9 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Drivers and loads
-# DOUT comes through the macro's input-isolation cells. TS and TM load one
-# column's trim array each and CAL all eight, with about 100 um of wire.
+# DOUT comes from each column's isolated DOUT driver, and the kit's input-isolation
+# cell stands in for its drive. TS and TM load one column's trim array each and CAL
+# all eight, with about 100 um of wire.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports {CLK RST_N CAL_START PD}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__lpflow_inputiso0p_1 -pin X [get_ports {DOUT[*]}]
 set_load 0.030 [get_ports {TS[*]}]

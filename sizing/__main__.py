@@ -7,7 +7,8 @@ from pathlib import Path
 
 from . import kit
 from .budgets import BUDGETS
-from .flow import MAX_ITERATIONS, Flow
+from . import flow
+from .flow import MAX_ITERATIONS
 from .kit import KitError
 from .solve import SizingError
 from .spice import SpiceError
@@ -60,18 +61,19 @@ def main(argv=None):
         budgets[name] = float(value)
 
     command = args.command or f"make size CORNER={args.corner}"
-    flow = Flow(args.corner, Path(args.build) / args.corner, args.jobs, budgets, max_iterations=args.max_iterations)
+    sizing = flow.Flow(args.corner, Path(args.build) / args.corner, args.jobs, budgets,
+                       max_iterations=args.max_iterations)
     try:
-        result = flow.run()
+        result = sizing.run()
     except (SizingError, SpiceError, KitError) as error:
-        print(f"sizing failed: {error}", file=sys.stderr)
+        print(f"sizing failed after {sizing.decks_run} ngspice runs: {error}", file=sys.stderr)
         return 1
 
-    data = document(result, args.corner, command, flow.targets, flow.calibration)
+    data = document(result, args.corner, command, sizing.targets, sizing.calibration)
     out = Path(args.out)
     out.write_text(json.dumps(data, indent=1) + "\n")
     print(f"wrote {out} after {result['iterations']} iterations, {result['wall_s']:.0f} s wall, "
-          f"{result['cpu_s']:.0f} s CPU, {flow.decks_run} ngspice runs")
+          f"{result['cpu_s']:.0f} s CPU, {sizing.decks_run} ngspice runs")
     for name in ("ss_m40", "tt_25", "ff_105"):
         figures = result["predicted"][name]
         print(f"  {name}: " + ", ".join(f"{key} {figures[key]:.3g}" for key in SUMMARY))

@@ -16,6 +16,9 @@ BUDGETS = {
 
     # resolve delay at ss, -40 C, 1.62 V, ns
     "delay_ns": 0.80,
+
+    # SAE is low for 2.8 ns of each cycle; the latch nodes must be back within 2 % of VDDV in the
+    # first 1.0 ns of it, so that a late SAE edge still finds them reset.
     "reset_ns": 1.0,
 
     # energy per read at tt, fJ

@@ -231,17 +231,31 @@ def _k_and_vt(kind, vdd, scale, rows):
     return vt_list, currents
 
 
-def _fit_ld(currents):
-    """W Vov^2 / Id = (L - 2 Ld) / K, a straight line in L."""
-    reference = OVERDRIVES.index(K_REFERENCE_OVERDRIVE)
-    lengths = np.array([length for length in LENGTHS if length <= LD_FIT_MAX_LENGTH])
-    y = np.array([WIDTH * K_REFERENCE_OVERDRIVE ** 2 / currents[i][reference] for i in range(len(lengths))])
+def square_law(width, lengths, overdrives, currents):
+    """K (uA/V^2), Ld (um) and the worst relative error of Id = K W/(L - 2 Ld) Vov^2.
+
+    W Vov^2 / Id = (L - 2 Ld) / K is a straight line in L, so one fit over the lengths gives both.
+    """
+    lengths = np.asarray(lengths, dtype=float)
+    y = width * np.asarray(overdrives, dtype=float) ** 2 / np.asarray(currents, dtype=float)
     slope, intercept = np.polyfit(lengths, y, 1)
     k = 1 / slope
     ld = -intercept * k / 2
-    predicted = slope * lengths + intercept
-    error = float(np.max(np.abs(predicted - y) / y))
-    return k, ld, error
+    error = float(np.max(np.abs(slope * lengths + intercept - y) / y))
+    return float(k), float(ld), error
+
+
+def threshold(vgs, currents):
+    """Vt where the straight line through sqrt(Id) against Vgs meets zero."""
+    slope, intercept = np.polyfit(np.asarray(vgs, dtype=float), np.sqrt(np.asarray(currents, dtype=float)), 1)
+    return float(-intercept / slope)
+
+
+def _fit_ld(currents):
+    reference = OVERDRIVES.index(K_REFERENCE_OVERDRIVE)
+    count = len([length for length in LENGTHS if length <= LD_FIT_MAX_LENGTH])
+    return square_law(WIDTH, LENGTHS[:count], [K_REFERENCE_OVERDRIVE] * count,
+                      [currents[i][reference] for i in range(count)])
 
 
 def fit_condition(condition, values, tables):

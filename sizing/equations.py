@@ -11,7 +11,6 @@ from .decks import read_current_ua
 ELEMENTS = 2 * (ELEMENTS_PER_STEP * TRIM_CODES + 1)     # both sides, the half unit and its dummy
 
 
-
 @dataclass
 class Operating:
     """Coefficients taken from the latch decks at one condition, with the sizes they were taken at."""
@@ -23,9 +22,7 @@ class Operating:
     vth_tail: float
     k_tail: float          # uA/V^2, includes the tail's triode operation
     vov_p: float           # V, cross-coupled pfet at the balance point
-    vth_p_meta: float
-    i_meta: float          # uA
-    k_p_meta: float        # uA/V^2
+    gm_balance: float      # uS, both cross-coupled devices of one side at the balance point
     gm_over_i_n: float     # 1/V, cross-coupled nfet at the balance point
     strength_ratio: float  # (Wn/Leff_n) / (Wp/Leff_p) of these sizes
     inversion: float       # (Id/gm) / (Vov/2) of the input pair, 1 in strong inversion
@@ -41,17 +38,13 @@ class Operating:
         k_in = id_in / (sizes.in_w / n.leff(sizes.in_l) * vov_in ** 2)
         k_tail = i_tail / (sizes.tail_w / n.leff(sizes.tail_l) * (vdd - start["vth_tail"]) ** 2)
         vov_p = abs(meta["vgs_p"]) - abs(meta["vth_p"])
-        i_meta = abs(meta["id_p"]) * 1e6
-        if vov_p > 0.02:
-            k_p_meta = i_meta / (sizes.cp_w / p.leff(sizes.cp_l) * vov_p ** 2)
-        else:
-            k_p_meta = p.k_at(sizes.cp_l, 0.1)
+        gm_balance = (abs(meta["gm_p"]) + abs(meta["gm_n"])) * 1e6
         gm_over_i_n = abs(meta["gm_n"]) / abs(meta["id_n"])
         ratio = (sizes.cn_w / n.leff(sizes.cn_l)) / (sizes.cp_w / p.leff(sizes.cp_l))
         inversion = id_in / (abs(start["gm_in"]) * 1e6) / (vov_in / 2)
         tail_drop = max(start["v_tail_reset"] - start["v_tail"], 0.0)
         return cls(sizes, vov_in, start["vth_in"], k_in, i_tail, start["vth_tail"], k_tail, vov_p,
-                   abs(meta["vth_p"]), i_meta, k_p_meta, gm_over_i_n, ratio, inversion, tail_drop)
+                   gm_balance, gm_over_i_n, ratio, inversion, tail_drop)
 
     def to_json(self):
         data = dict(self.__dict__)
@@ -196,19 +189,13 @@ class Column:
         slew = (self.c_x(s) + self.c_tp_own(s)) * (self.vdd / 2) / current
         return slew + tau * math.log(self.vdd / imbalance), tau
 
-    def balance_overdrive(self):
-        """The pfets' overdrive at the balance point: the target, or more where the decks found more."""
-        return max(self.targets["pfet_overdrive_min_v"], self.op.vov_p)
-
     @remembered
     def balance_tau(self, s):
-        """Time constant at the DC balance point, where a split near the trip point leaves the latch."""
-        p, op, ref = self.fit.p, self.op, self.op.sizes
-        overdrive = self.balance_overdrive()
-        k = op.k_p_meta * p.k_at(s.cp_l, overdrive) / p.k_at(ref.cp_l, overdrive)
-        current = k * s.cp_w / p.leff(s.cp_l) * overdrive ** 2
-        gm = 2 * current / overdrive + op.gm_over_i_n * current
-        return self.c_x(s) / gm
+        """Time constant at the DC balance point, where a split near the trip point leaves the latch.
+
+        The deck's own gm of both devices is used, because near threshold no square law holds.
+        """
+        return self.c_x(s) / self.op.gm_balance
 
     @remembered
     def strength_needed(self, s):
@@ -220,6 +207,8 @@ class Column:
         n, p, op, ref = self.fit.n, self.fit.p, self.op, self.op.sizes
         slope = 1 / op.gm_over_i_n
         target = self.targets["pfet_overdrive_min_v"]
+        if target <= 0:
+            return 0.0
         measured = max(op.vov_p, 0.02)
         move = target - measured
         shift = (n.vt_at(s.cn_l) - n.vt_at(ref.cn_l)) + (p.vt_at(s.cp_l) - p.vt_at(ref.cp_l))

@@ -1,6 +1,5 @@
 """The sizing loop: adjust widths for DC, fit coefficients, solve, check the corners, repeat."""
 
-import json
 import os
 import time
 from pathlib import Path
@@ -11,7 +10,7 @@ from .equations import ELEMENTS, Column, Operating
 from .geometry import BOUNDS, START
 from .solve import DC_MARGIN, Setting, SizingError, solve
 
-MAX_ITERATIONS = 12
+MAX_ITERATIONS = 16
 MAX_ADJUST_STEPS = 8
 OFF_CURRENT_FIT_LIMIT = 0.2
 # A miss smaller than this share of its budget is within what the equations and the decks agree
@@ -20,8 +19,8 @@ TOLERANCE = 0.02
 MET = 0.01                   # a figure within this share of its internal target counts as met
 SETTLED = 0.03               # the loop has settled when no size moves by more than this share
 FLOOR = 0.3                  # an internal target pushed below this share of its budget is unreachable
-GLOBAL_ITERATIONS = 2
-TRUST = 0.2                  # after the first solve, sizes move at most by 1 + TRUST/(iteration - 1)
+GLOBAL_ITERATIONS = 2        # solves from several starts before the trust region takes over
+TRUST = 0.2                  # then sizes move at most by 1 + TRUST / (iterations since)
 
 
 def worst(results, kind):
@@ -54,10 +53,8 @@ class Flow:
         self.conditions = kit.all_conditions()
         self.nominals = [kit.nominal(name) for name in kit.CORNERS]
         self.targets = dict(self.budgets)
-        self.targets.update(step_low_mv=self.budgets["step_min_mv"], step_high_mv=self.budgets["step_max_mv"],
-                            overdrive_low_v=self.budgets["overdrive_min_v"],
-                            overdrive_high_v=self.budgets["overdrive_max_v"])
         self.calibration = {}         # condition name -> {group: deck over equation}
+        self.operating_points = {}
         self.fits = None
         self.off_current = None
         self.decks_run = 0
@@ -97,8 +94,8 @@ class Flow:
     # adjust widths for DC
 
     def adjust_overdrive(self, sizes, folder):
-        low = self.targets["overdrive_low_v"] + DC_MARGIN
-        high = self.targets["overdrive_high_v"] - DC_MARGIN
+        low = self.targets["overdrive_min_v"] + DC_MARGIN
+        high = self.targets["overdrive_max_v"] - DC_MARGIN
         if low > high:
             raise SizingError(f"input pair overdrive window {low - DC_MARGIN:.3f} to "
                               f"{high + DC_MARGIN:.3f} V is empty")
@@ -119,6 +116,7 @@ class Flow:
         target = self.targets["pfet_overdrive_min_v"]
         condition = self.chosen
         if target <= 0:
+            # A target at or below zero asks nothing of the nfets beyond what the solver chose.
             return sizes
         for _ in range(MAX_ADJUST_STEPS):
             [(meta, _)] = self.run_decks([decks.metastable(sizes, condition)], folder)
@@ -284,8 +282,8 @@ class Flow:
     def raise_targets(self, predicted, checked):
         """Move each internal target by the worst corner's miss. Returns the misses found.
 
-        A target moves only where the chosen corner's own figure met it, so that a miss left by
-        an infeasible step of the solver is not taken for a difference between corners.
+        A target moves only where the solved equations met it, so that a miss left by an
+        infeasible step of the solver is not taken for an error of the equations.
         """
         budgets, found = self.budgets, []
         where = {"delay_ns": "ss_m40", "reset_ns": "ss_m40", "wake_ns": "ss_m40", "droop_mv": "ss_m40"}
@@ -319,8 +317,8 @@ class Flow:
             if kind == "max" and own is not None and own > self.targets[key] * (1 + MET):
                 continue
             if kind == "max":
-                # The miss is taken as a ratio, because most of it is the ratio between the
-                # corner that sets the budget and the corner the equations are solved at.
+                # The miss is taken as a ratio, because the equations' error against the decks
+                # is mostly a factor.
                 self.targets[key] *= limit / results[name]
             else:
                 self.targets[key] += amount

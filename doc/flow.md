@@ -46,7 +46,7 @@ The SDC (`flow/trim_sar.sdc`) sets a 200 MHz clock on CLK with 0.2 ns of setup a
 
 | Port | Min (ns) | Max (ns) | Driver or load | Basis |
 |---|---|---|---|---|
-| DOUT[7:0] | 2.6 | 3.8 | `lpflow_inputiso0p_1` | DOUT holds the last decision until SAE rises 2.6 ns after CLK, and is valid 1.2 ns later. |
+| DOUT[7:0] | 2.6 | 3.8 | `lpflow_inputiso0p_1`, standing in for the column's DOUT driver | DOUT holds the last decision until SAE rises 2.6 ns after CLK, and is valid 1.2 ns later. |
 | CAL_START | 0.1 | 2.0 | `buf_4` | Synchronous request from the memory's control logic. |
 | RST_N, PD | | 2.5 (path) | `buf_4` | Asynchronous. A max delay of half a period with no hold or removal check. |
 | CAL, TS, TM | 0 | 5.0 − 2.6 + decode, over two periods | 50, 30, 20 fF | The trim array must have decoded the code before the SAE that reads it. |

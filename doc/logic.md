@@ -10,7 +10,7 @@
 | RST_N | in | 1 | asynchronous reset, active low, released through a synchroniser |
 | CAL_START | in | 1 | calibration request, synchronous to CLK, taken on its rising edge |
 | PD | in | 1 | power-down of the columns (high is off), asynchronous to CLK |
-| DOUT[7:0] | in | 8 | column outputs, through the input-isolation cells |
+| DOUT[7:0] | in | 8 | column outputs, held low by each column's DOUT driver while PD is high |
 | CAL | out | 1 | high during a search, adds the half unit in each trim array |
 | CAL_DONE | out | 1 | high once a search has been written to the code registers |
 | TS[7:0] | out | 8 | sign of each column's code |
@@ -103,7 +103,7 @@ PD is asynchronous, so it passes through two flops that reset high. A search may
 
 A PD seen high during a search or during its write wait abandons it. CAL falls within three edges of PD rising, the code registers keep their previous values and CAL_DONE stays low. A new request is needed after the next wake.
 
-The last sample is registered at edge L = S + 5·D − 1, one edge before the last decision, and the write comes at L + 3 so that a DOUT forced to 0 by the isolation cell can never be stored. The synchroniser shows PD at edge n to the logic at edge n + 2, and a PD that rises right at L may be caught only at the next edge. Any PD that rises before edge L + 1 therefore abandons the search. A PD that rises later than that lets the write happen, because every sample was taken with the columns powered. PD must stay high for more than one CLK period to be seen.
+The last sample is registered at edge L = S + 5·D − 1, one edge before the last decision, and the write comes at L + 3 so that a DOUT forced to 0 by the columns' isolated drivers can never be stored. The synchroniser shows PD at edge n to the logic at edge n + 2, and a PD that rises right at L may be caught only at the next edge. Any PD that rises before edge L + 1 therefore abandons the search. A PD that rises later than that lets the write happen, because every sample was taken with the columns powered. PD must stay high for more than one CLK period to be seen.
 
 ## Use in ngspice
 
@@ -124,7 +124,7 @@ xlogic clk rst_n cal_start pd dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
 | logic (`d_cosim`) | 300 ps from a CLK edge to the outputs |
 | outputs (`dac_bridge`, against VSS) | 0 and vdd_ao, vdd_ao/2 while unknown, 50 ps edges |
 
-The input threshold has no unknown band because Icarus would take 0 to X and X to 1 as two rising edges. The output high level is the corner parameter `vdd_ao`, so a bench must hold the VDD_AO node at that value. The subcircuit draws no current from VDD_AO, and the isolation cells between the columns and DOUT belong to the macro, not to this subcircuit.
+The input threshold has no unknown band because Icarus would take 0 to X and X to 1 as two rising edges. The output high level is the corner parameter `vdd_ao`, so a bench must hold the VDD_AO node at that value. The subcircuit draws no current from VDD_AO, and the isolation of DOUT belongs to each column's DOUT driver, not to this subcircuit.
 
 The following rules were found by running the glue with behavioural columns.
 
