@@ -103,6 +103,7 @@ cdout7 dout7 0 10f
 set num_threads=1
 save i(vsupply) i(vsupply_ao) i(vcells) v(vdd) v(bl0) v(blb31)
 + v(xdut.xcol0.vddv) v(xdut.xcol3.vddv) v(xdut.xcol7.vddv) v(xdut.xcol0.xmux.sel_b1) v(xdut.xcol7.xmux.sel_b1)
++ v(dout0) v(dout7)
 tran 0.5n 300n
 
 * sentinels catch a measure that did not run
@@ -126,6 +127,20 @@ if vddv_start > 0.05 or gated_start > 0.05
 end
 if vddv_end > 0.1
   echo error: VDDV rose during the run, the header no longer sees the full supply
+  quit 1
+end
+
+* DOUT is held low on VDD_AO while PD is high
+let dout_high = -1
+let dout_high7 = -1
+meas tran dout_high max v(dout0) from=0 to=300n
+meas tran dout_high7 max v(dout7) from=0 to=300n
+if dout_high < -0.5 or dout_high7 < -0.5
+  echo error: DOUT measure did not run
+  quit 1
+end
+if dout_high > 0.1 or dout_high7 > 0.1
+  echo error: DOUT rose in power-down
   quit 1
 end
 

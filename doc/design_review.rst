@@ -3,8 +3,7 @@ Design review
 
 The plan was reviewed twice before design work, by reviewers who had no part in it and who had
 only the specification and the plan. Each finding below was shown with a concrete failing case.
-The table gives the fix that the design carries and the test or run that covers it. "Not run
-yet" means that the covering bench exists in the plan but has not produced a figure.
+The table gives the fix that the design carries and the test or run that covers it.
 
 First review
 ------------
@@ -41,7 +40,9 @@ First review
        10 mV.
      - serious
      - Current-limited tail; the step is computed at every corner.
-     - offset bench at several codes (make target, not run yet); energy row
+     - trim step at codes 0, +-1, +-8, +-15 at each corner (make trim-steps, results in the
+       trim step note; the step is 2.4 to 4.8 mV, outside 2.5 to 3.5 mV at four of five
+       conditions); energy row
    * - 5
      - A resolve bench at codes +-15 with a fixed +-50 mV split can read wrong on a good
        circuit and never runs the real case.
@@ -52,12 +53,15 @@ First review
      - A metastable target of VDDV/2 leaves the latch pfets off at ss, -40 C.
      - serious
      - Targets from the fitted thresholds; an unreachable target stops the sizer.
-     - make size CORNER=ss; sizer test of an unreachable target
+     - make size CORNER=ss, which stops on this target with the plan's budgets (sizing flow
+       note); sizer test of an unreachable target. The block files keep hand sizes, which no
+       balance-point run has checked yet.
    * - 7
      - The kit scales sigma Vt by geometry factors; a plain Pelgrom pair gives 9.5 mV, not 6.
      - serious
      - The sizer uses the kit's mismatch expression.
-     - offset row (30 samples, tt); one-pair mismatch run (make target, not run yet)
+     - offset row (30 samples, tt); one-pair mismatch run (make pair-mismatch, 4.43 mV against
+       4.42 mV predicted, recorded in the input pair mismatch note)
    * - 8
      - A row with samples and no corners runs at tt only.
      - serious
@@ -127,4 +131,4 @@ Second review
      - serious
      - The DOUT driver is a NOR of PD, qb and yd on VDD_AO, so DOUT is held low while PD is high;
        its delay is part of the resolve row. Data is lost when PD rises.
-     - resolve bench; leakage bench (DOUT held low)
+     - resolve bench; leakage bench, which fails if DOUT rises above 0.1 V in power-down

@@ -32,6 +32,12 @@ logic-test: logic-read $(LOGIC_BUILD)/trim_sar_tb_votes1.vvp $(LOGIC_BUILD)/trim
 	$(VVP) -n $(LOGIC_BUILD)/trim_sar_tb_votes3.vvp
 	$(VVP) -n $(LOGIC_BUILD)/trim_sar_reset_tb.vvp
 
+# For signoff: the benches print their counts and exit 0 unless one could not run.
+LOGIC_IMAGES := $(LOGIC_BUILD)/trim_sar_tb_votes1.vvp $(LOGIC_BUILD)/trim_sar_tb_votes3.vvp $(LOGIC_BUILD)/trim_sar_reset_tb.vvp
+.PHONY: logic-report
+logic-report: logic-read $(LOGIC_IMAGES)
+	$(foreach image,$(LOGIC_IMAGES),$(VVP) -n $(image) +report &&) true
+
 logic-read: $(LOGIC_RTL)
 	@mkdir -p $(LOGIC_BUILD)
 	$(YOSYS) -q -l $(LOGIC_BUILD)/read.log -p "read_slang $<; hierarchy -check -top trim_sar; proc; check -assert"

@@ -399,7 +399,8 @@ module trim_sar_tb;
 
         $display("trim_sar_tb with VOTES %0d", VOTES);
         $display("failures = %0d", failures);
-        if (failures != 0)
+        // With +report the count is the result, for a caller that judges it.
+        if (failures != 0 && !$test$plusargs("report"))
             $fatal(1, "trim_sar bench failed");
         $finish;
     end

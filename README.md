@@ -20,6 +20,30 @@ PMOS header takes the supply away from the columns between bursts.
 
 One column is shown; the macro repeats it eight times and shares PD, PRE_B, SEL, SAE and the logic.
 
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD | supply | main supply, gated inside each column by its header; 1.62 to 1.98 V |
+| VDD_AO | supply | always-on supply of the trim drivers, the DOUT drivers and the logic; 1.62 to 1.98 V, independent of VDD |
+| VSS | supply | ground |
+| BL[31:0], BLB[31:0] | inout | four bitline pairs a column, column c on pairs 4c to 4c+3; held at VDD by weak keepers in power-down |
+| PD | in | VDD_AO level, high powers the eight columns down |
+| PRE_B | in | low precharges and equalizes every pair |
+| SEL[3:0] | in | one-hot pair select, shared by all columns |
+| SAE | in | rising edge fires the latches |
+| CLK, RST_N, CAL_START | in | logic clock (200 MHz), asynchronous reset, calibration request |
+| DOUT[7:0] | out | data on VDD_AO, held until the next SAE; low while PD is high, so a read is lost when PD rises |
+| CAL_DONE | out | high once a calibration has written the codes |
+| TRIM_SHIFT, TRIM_DI, TRIM_DO | in, in, out | serial access to the 40 code bits; not built yet (see `signoff/pending`) |
+
+A calibration is requested with CAL_START while PD is low. The logic serves it only once PD has
+been seen low for WAKE_CYCLES CLK cycles (8 by default), so VDDV is up, and a request that comes
+earlier waits. During the search the integrator keeps PRE_B low, so the equalizers short every pair,
+and pulses SAE once each CLK, 2.6 ns after the rising edge, until CAL_DONE rises (18 cycles after
+the request at VOTES = 1). The codes survive power-down and are lost only with VDD_AO or RST_N.
+The logic's timing and rules are in "Trim logic", under `doc/`.
+
 ## Results
 
 RESULTS_TABLE
