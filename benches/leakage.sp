@@ -144,45 +144,20 @@ if dout_high > 0.1 or dout_high7 > 0.1
   quit 1
 end
 
-* two windows of the current drawn from each supply and returned by the cells
-let vdd_a = 1
-let vdd_b = 1
-let ao_a = 1
-let ao_b = 1
-let cells_a = -1
-let cells_b = -1
-meas tran vdd_a avg i(vsupply) from=100n to=200n
-meas tran vdd_b avg i(vsupply) from=200n to=300n
-meas tran ao_a avg i(vsupply_ao) from=100n to=200n
-meas tran ao_b avg i(vsupply_ao) from=200n to=300n
-meas tran cells_a avg i(vcells) from=100n to=200n
-meas tran cells_b avg i(vcells) from=200n to=300n
-if vdd_a = 1 or vdd_b = 1 or ao_a = 1 or ao_b = 1 or cells_a = -1 or cells_b = -1
-  echo error: current measure did not run
-  quit 1
-end
-let gated_a = -vdd_a-cells_a
-let gated_b = -vdd_b-cells_b
-let always_on_a = -ao_a+cells_a
-let always_on_b = -ao_b+cells_b
-if gated_b <= 0 or always_on_b <= 0
-  echo error: a supply current has the wrong sign
-  quit 1
-end
-let gated_drift = abs(gated_b-gated_a)/gated_b
-let always_on_drift = abs(always_on_b-always_on_a)/always_on_b
-if gated_drift > 0.05 or always_on_drift > 0.05
-  echo error: power-down current not steady within 5 % between the two windows
-  quit 1
-end
+* currents for benches/leakage_window.py, which takes the steady figures
+set wr_singlescale
+set wr_vecnames
+wrdata leakage_currents.txt i(vsupply) i(vsupply_ao) i(vcells)
 
-let gated_na = 1e9*gated_b
-let always_on_na = 1e9*always_on_b
-let keeper_na = 1e9*cells_b
+let keeper = -1
+meas tran keeper avg i(vcells) from=200n to=300n
+if keeper = -1
+  echo error: keeper current measure did not run
+  quit 1
+end
+let keeper_na = 1e9*keeper
 let bitline_drop_mv = 1000*(vdd_pin-bl_level)
 echo keeper_na = $&keeper_na
 echo bitline_drop_mv = $&bitline_drop_mv
-echo gated_na = $&gated_na
-echo always_on_na = $&always_on_na
 .endc
 .end
