@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 """Trim step of a nominal column at codes 0, +-1, +-8 and +-15, at each corner and both temperature ends.
 
-Writes doc/trim_steps.md. Every figure is from the schematic, with no mismatch.
+Writes doc/trim_steps.md and the plot doc/trim_transfer.png. Every figure is from the schematic, with no
+mismatch. With --from-table the plot is drawn again from doc/trim_steps.md, without simulating.
 """
 
 import concurrent.futures
 import pathlib
+import re
 import sys
 
 from ngspice_tools import ROOT, BenchError, cells_netlist, deck, kit_header, run, values
@@ -15,6 +17,9 @@ CONDITIONS = [("tt", 1.80, 25), ("ss", 1.62, -40), ("ss", 1.62, 105), ("ff", 1.9
 CELLS = ["power_gate", "precharge_eq", "column_mux", "sa_latch", "trim_array"]
 STEP_RANGE = (2.5, 3.5)
 FOLDER = ROOT / "build" / "trim_steps"
+TABLE = ROOT / "doc" / "trim_steps.md"
+PLOT = ROOT / "doc" / "trim_transfer.png"
+ROW = re.compile(r"^\| (tt|ss|ff), ([\d.]+) V, (-?\d+) C \| (.*)$")
 
 
 def trip(process, vdd, temp, code):
@@ -45,7 +50,48 @@ def table(results):
     return "\n".join(lines)
 
 
+def read_table(text):
+    """Trip points by condition and code, from the table that main() writes."""
+    results = {}
+    for line in text.splitlines():
+        match = ROW.match(line)
+        if not match:
+            continue
+        fields = [field.strip() for field in match[4].split("|")]
+        trips = [float(field) for field in fields[:len(CODES)]]
+        results[(match[1], float(match[2]), int(match[3]))] = dict(zip(CODES, trips))
+    if sorted(results) != sorted(CONDITIONS):
+        raise BenchError(f"{TABLE} does not hold the {len(CONDITIONS)} conditions")
+    return results
+
+
+def plot(results):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(5.5, 3.6), dpi=100)
+    for (process, vdd, temp), trips in results.items():
+        axes.plot(CODES, [trips[code] for code in CODES], marker="o", label=f"{process}, {vdd} V, {temp} C")
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("trip split (mV)")
+    axes.set_title("Trim transfer, nominal column, schematic", fontsize=10)
+    axes.grid(True, linewidth=0.4)
+    axes.legend(fontsize=8)
+    figure.text(0.01, 0.01, "make trim-steps (benches/trim_steps.py)", fontsize=6, color="gray")
+    figure.tight_layout()
+    figure.savefig(PLOT)
+
+
 def main():
+    if sys.argv[1:] == ["--from-table"]:
+        try:
+            plot(read_table(TABLE.read_text()))
+        except (BenchError, ValueError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        return 0
+
     jobs = {(condition, code): condition + (code,) for condition in CONDITIONS for code in CODES}
     results = {condition: {} for condition in CONDITIONS}
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
@@ -60,7 +106,8 @@ def main():
     text = ("# Trim step\n\nTrip point of a nominal column (no mismatch) against the trim code, in mV, from "
             "`make trim-steps` (benches/trim_steps.py, schematic). The step is the average per code from "
             "code 0.\n\n" + table(results) + "\n")
-    (ROOT / "doc" / "trim_steps.md").write_text(text)
+    TABLE.write_text(text)
+    plot(results)
     print(text)
     return 0
 

@@ -46,7 +46,40 @@ The logic's timing and rules are in "Trim logic", under `doc/`.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (the five leaf blocks as transistors with junction
+areas and estimated wire loads, no extracted layout yet), in the CI run of 2026-12-25 on a clean
+clone (`.ci/run`, which ends in `signoff run signoff/klovis_sense.toml`). The corners are tt (1.80 V,
+25 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 105 C, low), with VDD_AO
+equal to VDD unless a condition says otherwise.
+
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| Function: power-up, calibration of eight columns by trim_sar, 64 reads at 50 mV and 200 MHz | 64 correct | 64 | 64 | 64 | met |
+| Resolve delay, SAE to DOUT at trip +-50 mV, codes -15, 0, +15 | 1.2 ns, extracted core | 0.75 ns | 1.03 ns | 0.61 ns | met on the schematic; the drawn core is not built |
+| Untrimmed offset sigma, 30 mismatch samples | 15 mV | 8.23 mV | | | met |
+| Residual offset after trim at 25 C, worst of 30 samples | 4 mV | 2.03 mV | 1.73 mV | 2.22 mV | met |
+| Residual offset at -40 / 105 C with the 25 C code, worst of 30 samples | 7 mV | 2.08 / 1.98 mV | 2.03 / 2.47 mV | 2.86 / 2.37 mV | met |
+| Wake-up, PD release to the first correct read, ss at 1.62 V, -40 / 105 C | 8 ns | | 6.63 / 6.83 ns | | met |
+| Power-down leakage of the eight gated columns, ff at 1.98 V, 105 C, VDD_AO 1.62 / 1.98 V | 500 nA | | | 7.24 / 7.24 nA | met |
+| Always-on current in power-down, same conditions | reported | | | 7.53 / 8.45 nA | printed by the leakage bench; see `signoff/pending` |
+| Read energy of one column, precharge of four pairs included | 400 fJ, extracted core | 503 fJ | | | not met (pending) |
+| Untrimmed offset sigma, stretch | 8 mV | 8.23 mV | | | not met (stretch, gates nothing) |
+| Resolve delay, stretch | 0.6 ns | 0.75 ns | 1.03 ns | 0.61 ns | not met (stretch, gates nothing) |
+| Model against transistors on resolve delay | 15 % | | | | the model is not built (pending) |
+| Logic testbench failures (VOTES 1 and 3) and unknown outputs after reset | 0 | 0 and 0 | | | met |
+| trim_sar through the OpenROAD flow: route violations, slack at slow and fast | 0, >= 0 | 0 | +0.123 ns | +0.090 ns | met |
+
+The read energy splits into 472 fJ from VDD, 29 fJ from VDD_AO and 3 fJ from the inputs. The
+latch with its trim array takes about 320 fJ of it and the precharge about 120 fJ, and the four
+attempts to bring it under 400 fJ are recorded in `doc/failures/`. The resolve delay and the read
+energy must still hold with the drawn core extracted, which is not built.
+
+Outside CI, from the make targets named in each note: the trim step is 2.4 to 4.8 mV a code across
+the corners and temperature ends (schematic, `make trim-steps`, plotted below), and 30 samples of
+one input pair give 4.43 mV of threshold mismatch against 4.42 mV from the sizing flow's law
+(schematic, `make pair-mismatch`).
+
+![Trim transfer](doc/trim_transfer.png)
 
 ## Running it
 
@@ -64,7 +97,32 @@ Two commands do all the set-up on a fresh machine of this kind:
 
 `.ci/run` calls `make check`.
 
-BENCH_TIMES
+### Benches and their run time
+
+Each bench is a plain ngspice deck in `benches/`, or a script there that runs such decks. The times
+are from the CI run above on eight cores, one ngspice thread a run, summed over the bench's runs
+from the time stamps in its run folders.
+
+| Bench | What it runs | Runs | CPU (min) | Longest run (min) |
+|---|---|---|---|---|
+| macro | eight columns and trim_sar (d_cosim): power-up, calibration, 64 reads | 3 | 40.0 | 13.5 |
+| resolve | one column; trip split found by bisection at codes -15, 0, +15, then trip +-50 mV, both data | 3 | 4.3 | 1.5 |
+| offset | one column, untrimmed trip found by successive approximation, one mismatch sample a run | 30 | 6.3 | 0.3 |
+| trimmed | one column calibrated by trim_sar at VOTES = 1, then the residual trip | 90 | 63.6 | 1.0 |
+| drift | calibration at 25 C, then the held code at the row's temperature, same sample | 180 | 190.8 | 1.3 |
+| wake | eight columns, PD released at 0, 0.3, 1, 1.8, 2.7 and 4 ns into a cycle, VDDV from 0 V | 2 | 3.5 | 1.8 |
+| leakage | eight columns in power-down from 0 V, steady-window figures by `benches/leakage_window.py` | 2 | 0.6 | 0.4 |
+| energy | one column, four reads cycling SEL | 1 | 0.1 | 0.1 |
+| logic | trim_sar testbenches and reset test in Icarus | 1 | 0.0 | 0.0 |
+| flow | trim_sar through the OpenROAD flow, route check and slack at slow and fast | 1 | 2.5 | 2.5 |
+
+The whole of `.ci/run` took 42 min wall and 315 CPU-min (`/usr/bin/time`), of which the
+sign-off's spec checks took 41 min and its planted faults 1 min. That is over the 30 minutes that
+CI aims at, and the drift row's 180 runs take 60 % of the CPU time.
+
+Outside CI, `make size CORNER=ss` (the sizing flow, about 4 min), `make trim-steps`,
+`make pair-mismatch` and `make power-blocks` (the block benches of power_gate, precharge_eq and
+column_mux) write the results kept in `doc/`.
 
 ## Layout of the tree
 
