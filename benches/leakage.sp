@@ -149,15 +149,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata leakage_currents.txt i(vsupply) i(vsupply_ao) i(vcells)
 
-let keeper = -1
-meas tran keeper avg i(vcells) from=200n to=300n
-if keeper = -1
-  echo error: keeper current measure did not run
-  quit 1
-end
-let keeper_na = 1e9*keeper
 let bitline_drop_mv = 1000*(vdd_pin-bl_level)
-echo keeper_na = $&keeper_na
 echo bitline_drop_mv = $&bitline_drop_mv
 .endc
 .end

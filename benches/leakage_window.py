@@ -60,12 +60,14 @@ def steady_current(time, values, windows=WINDOWS, tolerance=STEADY):
 
 
 def figures(currents, windows=WINDOWS):
-    """Gated current (all of VDD less what the keepers pass to the bitlines) and always-on current."""
+    """Gated current (all of VDD less what the keepers pass to the bitlines), always-on current,
+    and the keepers' current into the bitlines over the last window."""
     time = currents["time"]
     gated = -currents["i(vsupply)"] - currents["i(vcells)"]
     always_on = -currents["i(vsupply_ao)"] + currents["i(vcells)"]
     return {"gated_na": 1e9 * steady_current(time, gated, windows),
-            "always_on_na": 1e9 * steady_current(time, always_on, windows)}
+            "always_on_na": 1e9 * steady_current(time, always_on, windows),
+            "keeper_na": 1e9 * window_mean(time, currents["i(vcells)"], *windows[-1])}
 
 
 def main():

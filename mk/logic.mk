@@ -8,7 +8,7 @@ LOGIC_BUILD := build/logic
 LOGIC_RTL := rtl/trim_sar.sv
 LOGIC_BENCH := tests/logic
 
-.PHONY: logic logic-test logic-read
+.PHONY: logic logic-test logic-report logic-read
 all: logic
 test: logic-test
 
@@ -26,14 +26,13 @@ $(LOGIC_BUILD)/trim_sar_reset_tb.vvp: $(LOGIC_RTL) $(LOGIC_BENCH)/trim_sar_reset
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s trim_sar_reset_tb -o $@ $^
 
+LOGIC_IMAGES := $(LOGIC_BUILD)/trim_sar_tb_votes1.vvp $(LOGIC_BUILD)/trim_sar_tb_votes3.vvp $(LOGIC_BUILD)/trim_sar_reset_tb.vvp
+
 # Each bench exits non-zero on a failure, so make stops on the first one.
-logic-test: logic-read $(LOGIC_BUILD)/trim_sar_tb_votes1.vvp $(LOGIC_BUILD)/trim_sar_tb_votes3.vvp $(LOGIC_BUILD)/trim_sar_reset_tb.vvp
-	$(VVP) -n $(LOGIC_BUILD)/trim_sar_tb_votes1.vvp
-	$(VVP) -n $(LOGIC_BUILD)/trim_sar_tb_votes3.vvp
-	$(VVP) -n $(LOGIC_BUILD)/trim_sar_reset_tb.vvp
+logic-test: logic-read $(LOGIC_IMAGES)
+	$(foreach image,$(LOGIC_IMAGES),$(VVP) -n $(image) &&) true
 
 # For signoff: the benches print their counts and exit 0 unless one could not run.
-LOGIC_IMAGES := $(LOGIC_BUILD)/trim_sar_tb_votes1.vvp $(LOGIC_BUILD)/trim_sar_tb_votes3.vvp $(LOGIC_BUILD)/trim_sar_reset_tb.vvp
 .PHONY: logic-report
 logic-report: logic-read $(LOGIC_IMAGES)
 	$(foreach image,$(LOGIC_IMAGES),$(VVP) -n $(image) +report &&) true

@@ -68,7 +68,8 @@ def test_keeper_current_is_taken_from_vdd_and_given_to_vdd_ao():
     currents = {"time": time, "i(vsupply)": np.full_like(time, -9e-9),
                 "i(vsupply_ao)": np.full_like(time, -6e-9), "i(vcells)": np.full_like(time, 2e-9)}
     found = leakage_window.figures(currents)
-    assert found == {"gated_na": pytest.approx(7.0), "always_on_na": pytest.approx(8.0)}
+    assert found == {"gated_na": pytest.approx(7.0), "always_on_na": pytest.approx(8.0),
+                     "keeper_na": pytest.approx(2.0)}
 
 
 @pytest.mark.parametrize("case", ["garbled.txt", "not_a_number.txt", "short_row.txt", "no_header.txt", "time_backwards.txt"])
