@@ -143,26 +143,27 @@ The PRE_B path is the one miss, and `make power-blocks` exits non-zero because o
 
 ## Macro benches
 
-`benches/leakage.sp` powers down eight columns (`design/sense_array.spice`) with every bitline at 60 fF and a cell pull-down pair. VDDV of each column starts at 0 V by `.ic`, and the operating point puts every other gated node at its level for an empty VDDV while the keepers set the bitlines. The run lasts 300 ns and compares the currents of two 100 ns windows. It fails if they differ by more than 5 %, if VDDV or a mux select node did not start below 50 mV, or if VDDV has risen above 0.1 V by the end. The cells return their current through a 0 V source, so that
+`benches/leakage.sp` powers down eight columns (`design/sense_array.spice`) with every bitline at 60 fF and a cell pull-down pair. VDDV of each column starts at 0 V by `.ic`, and the operating point puts every other gated node at its level for an empty VDDV while the keepers set the bitlines. The run lasts 300 ns. It fails if VDDV or a mux select node did not start below 50 mV, if VDDV has risen above 0.1 V by the end, or if DOUT rises above 0.1 V. The deck writes the supply currents, and `benches/leakage_window.py` (run by signoff after the deck) takes their means over two 100 ns windows by the trapezoid rule, fails if they differ by more than 5 %, and prints the later one. The cells return their current through a 0 V source, so that
 
 - `gated_na` = current from VDD − current into the cells, and
 - `always_on_na` = current from VDD_AO + current into the cells.
 
 `benches/wake.sp` runs the same eight columns at 200 MHz. Reads start at 5 ns (PRE_B low 0 to 1.8 ns, word line 1.8 to 2.6 ns, SAE 2.6 to 4.8 ns into each cycle) and PD falls 0, 0.3, 1, 1.8, 2.7 or 4 ns into the first cycle, one transient per phase through `alterparam`. The stored data flips every read and even and odd columns hold opposite data, so every read has columns whose DOUT must toggle. A read counts when every DOUT ends it at the right rail. A column that already held the right level counts without a time, and the read's time is that of the last toggling DOUT to cross 90 % (or 10 %) of VDD_AO. `wake_ns` is the time from the PD edge to the first read of an unbroken run of correct reads that lasts to the end, worst over the six phases. The bench stops with an error if any VDDV is above 50 mV at release or if the last read is wrong. It also prints the VDDV dip and mean droop of column 0 over the last cycle.
 
-These figures come from `signoff sim signoff/klovis_sense.toml leakage --corner ff` and `signoff sim signoff/klovis_sense.toml wake --corner ss` (schematic). Each run takes about 20 s (leakage) or 2 min (wake, one phase after another) of one core.
+These figures come from the CI run of 2026-12-25 on a clean clone (`signoff run signoff/klovis_sense.toml`, schematic). A leakage run takes about 20 s of one core, a wake run about 2 min (one phase after another).
 
 | Figure | Corner | Result | Limit |
 |---|---|---|---|
 | gated_na | ff, 1.98 V, 105 °C, VDD_AO 1.62 V | 7.24 nA | 500 nA |
 | gated_na | ff, 1.98 V, 105 °C, VDD_AO 1.98 V | 7.24 nA | 500 nA |
-| always_on_na | ff, 1.98 V, 105 °C, VDD_AO 1.62 V | 1791 nA | reported |
-| always_on_na | ff, 1.98 V, 105 °C, VDD_AO 1.98 V | 3217 nA | reported |
-| wake_ns | ss, 1.62 V, −40 °C | 6.64 ns | 8 ns |
-| wake_ns | ss, 1.62 V, 105 °C | 6.86 ns | 8 ns |
-| vddv_dip_mv, vddv_droop_mv | ss, 1.62 V, −40 °C | 17.4, 3.2 mV | |
-| vddv_dip_mv, vddv_droop_mv | ss, 1.62 V, 105 °C | 22.5, 3.4 mV | |
+| always_on_na | ff, 1.98 V, 105 °C, VDD_AO 1.62 V | 7.53 nA | reported |
+| always_on_na | ff, 1.98 V, 105 °C, VDD_AO 1.98 V | 8.45 nA | reported |
+| keeper_na | ff, 1.98 V, 105 °C, VDD_AO 1.98 V | 0.59 nA | |
+| wake_ns | ss, 1.62 V, −40 °C | 6.63 ns | 8 ns |
+| wake_ns | ss, 1.62 V, 105 °C | 6.83 ns | 8 ns |
+| vddv_dip_mv, vddv_droop_mv | ss, 1.62 V, −40 °C | 17.3, 3.2 mV | |
+| vddv_dip_mv, vddv_droop_mv | ss, 1.62 V, 105 °C | 22.6, 3.5 mV | |
 
-The keepers pass only 0.59 nA to the bench's cells, so almost all of the always-on figure is VDD_AO current. The eight power gates draw about 0.05 nA of it (block bench, ff_hot). The rest is the trim drivers and the DOUT drivers on VDD_AO, whose pfets are at l = 0.15 µm.
+The keepers pass only 0.59 nA to the bench's cells, so almost all of the always-on figure is drawn by the circuits on VDD_AO (level shifters, trim drivers and DOUT drivers); this run does not split it between them.
 
-The wake is set by the phase. A release at 0, 0.3 or 1 ns into a cycle leaves VDDV up before that cycle's SAE, and its own read is correct (2.8 to 3.9 ns after release). A release at 1.8 ns or later misses that SAE, and the first correct read is the next one, 6.6 to 6.9 ns after release for a release at 1.8 ns. The row is therefore set by the read cycle more than by the header, and a faster header would move it little: a release 2.7 ns into a cycle always waits for the next read.
+The wake is set by the phase. The times of single phases below are from an earlier `signoff sim signoff/klovis_sense.toml wake --corner ss` run (schematic), which printed them per phase. A release at 0, 0.3 or 1 ns into a cycle leaves VDDV up before that cycle's SAE, and its own read is correct (2.8 to 3.9 ns after release). A release at 1.8 ns or later misses that SAE, and the first correct read is the next one, 6.6 to 6.9 ns after release for a release at 1.8 ns. The row is therefore set by the read cycle more than by the header, and a faster header would move it little: a release 2.7 ns into a cycle always waits for the next read.
