@@ -1,11 +1,29 @@
 #!/usr/bin/env python3
-"""Writes trim_array.spice: the unit capacitors are one size, repeated, so the netlist is typed out here."""
+"""Writes trim_array.spice: the weights follow one length law, so the netlist is typed out here."""
 
 import sys
 
-ELEMENT_W = 0.42
-ELEMENT_L = 0.15
 BITS = 4
+
+# A weight is an nfet of minimum width whose channel charge (on less off) grows as L - SHORT_L,
+# with SHORT_L = 0.034 um at tt, ss and ff (ngspice, charge between VDDV and VDDV - 0.9 V).
+# Bit k is one device of SHORT_L + 2^k (UNIT_L - SHORT_L), except bit 3, which is two copies of
+# bit 2, so that the largest step is an exact ratio.
+WEIGHT_W = 0.42
+UNIT_L = 0.15
+SHORT_L = 0.034
+GRID = 0.005
+
+
+def on_grid(length):
+    return round(round(length / GRID) * GRID, 3)
+
+
+WEIGHT_L = [on_grid(SHORT_L + 2 ** min(bit, 2) * (UNIT_L - SHORT_L)) for bit in range(BITS)]
+WEIGHT_COPIES = [1, 1, 1, 2]
+
+# The half unit is the difference of two weights that CAL turns on together, one on each side.
+HALF_L = on_grid(UNIT_L + (UNIT_L - SHORT_L) / 2)
 
 
 def junction(width):
@@ -43,8 +61,8 @@ def nor(name, out, a, b):
 
 # Final drivers grow with the bit so that every drive node bounces by the same
 # fraction when TP swings, which keeps the steps equal.
-DRIVER_N = [0.42, 0.63, 1.26, 2.52]
-DRIVER_P = [0.63, 1.26, 2.52, 5.04]
+DRIVER_N = [0.42, 0.42, 0.63, 1.26]
+DRIVER_P = [0.42, 0.63, 1.26, 2.52]
 
 
 def netlist():
@@ -57,7 +75,7 @@ def netlist():
         nfet("xtsn", "tsb", "TS", "VSS", 0.42, LOGIC_L, "minimum, static during reads"),
         pfet("xtsp", "tsb", "TS", "VDD_AO", 0.42, LOGIC_L, "minimum"),
         nfet("xcaln", "calb", "CAL", "VSS", 0.42, LOGIC_L, "minimum, drives the half unit"),
-        pfet("xcalp", "calb", "CAL", "VDD_AO", 0.63, LOGIC_L, "holds the half unit off like a bit 0 driver"),
+        pfet("xcalp", "calb", "CAL", "VDD_AO", 0.42, LOGIC_L, "holds the half unit off like a bit 0 driver"),
     ]
     for bit in range(BITS):
         lines += ["", f"* bit {bit} decode and driver, drive low turns the units on"]
@@ -67,18 +85,18 @@ def netlist():
         lines += inverter(f"dp{bit}", f"dp{bit}", f"ep{bit}", DRIVER_N[bit], DRIVER_P[bit],
                           "one device holds the node in either state, sized to the bit's load")
         lines += inverter(f"dq{bit}", f"dq{bit}", f"eq{bit}", DRIVER_N[bit], DRIVER_P[bit], "mirror of the TP driver")
-    lines += ["", "* unit capacitors of two elements each, gate on the integration node"]
+    lines += ["", "* weights, gate on the integration node"]
     for bit in range(BITS):
-        for copy in range(2 * 2 ** bit):
-            lines.append(nfet(f"xunit_p{bit}_{copy}", f"dp{bit}", "TP", f"dp{bit}", ELEMENT_W, ELEMENT_L,
-                              "smallest device, two make one 3 mV step"))
-            lines.append(nfet(f"xunit_q{bit}_{copy}", f"dq{bit}", "TQ", f"dq{bit}", ELEMENT_W, ELEMENT_L,
-                              "mirror of the TP element"))
+        for copy in range(WEIGHT_COPIES[bit]):
+            suffix = f"_{copy}" if WEIGHT_COPIES[bit] > 1 else ""
+            lines.append(nfet(f"xwp{bit}{suffix}", f"dp{bit}", "TP", f"dp{bit}", WEIGHT_W, WEIGHT_L[bit],
+                              "one unit" if bit == 0 else (f"{2 ** bit} units by length" if WEIGHT_COPIES[bit] == 1 else f"{2 ** bit // WEIGHT_COPIES[bit]} units, one of {WEIGHT_COPIES[bit]} copies")))
+            lines.append(nfet(f"xwq{bit}{suffix}", f"dq{bit}", "TQ", f"dq{bit}", WEIGHT_W, WEIGHT_L[bit],
+                              "mirror of the TP weight"))
     lines += ["", "* half unit for rounding, on only during calibration"]
-    lines.append(nfet("xhalf", "calb", "TP", "calb", ELEMENT_W, ELEMENT_L, "one element is half a unit"))
-    lines.append(nfet("xhalf_dummy", "VDD_AO", "TQ", "VDD_AO", ELEMENT_W, ELEMENT_L,
-                      "always off, gives TQ the half unit's off-state load"))
-    lines += ["", "* wire estimates", "cwp TP VSS 2.0f", "cwq TQ VSS 2.0f", ".ends trim_array", ""]
+    lines.append(nfet("xhalfp", "calb", "TP", "calb", WEIGHT_W, HALF_L, "half a unit more than xhalfq"))
+    lines.append(nfet("xhalfq", "calb", "TQ", "calb", WEIGHT_W, UNIT_L, "one unit, cancels the rest of xhalfp"))
+    lines += ["", "* wire estimates", "cwp TP VSS 1.0f", "cwq TQ VSS 1.0f", ".ends trim_array", ""]
     return "\n".join(lines)
 
 
