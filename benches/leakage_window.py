@@ -1,4 +1,4 @@
-"""Steady power-down currents from the currents that benches/leakage.sp writes."""
+"""Steady supply currents from the files that benches/leakage.sp and benches/awake.sp write."""
 
 import os
 import pathlib
@@ -8,6 +8,8 @@ import numpy as np
 
 DATA = "leakage_currents.txt"
 COLUMNS = ("time", "i(vsupply)", "i(vsupply_ao)", "i(vcells)")
+AWAKE_DATA = "awake_currents.txt"
+AWAKE_COLUMNS = ("time", "i(vsupply)", "i(vsupply_ao)")
 
 # Two back-to-back windows, late in the 300 ns run; the later one gives the figure.
 WINDOWS = ((100e-9, 200e-9), (200e-9, 300e-9))
@@ -18,25 +20,25 @@ class WindowError(Exception):
     pass
 
 
-def read_currents(path):
+def read_currents(path, columns=COLUMNS):
     """Columns of a wrdata file with one time scale and vector names, by name."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise WindowError(f"{path} is missing")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or tuple(name.lower() for name in lines[0]) != COLUMNS:
-        raise WindowError(f"{path} does not start with the columns {' '.join(COLUMNS)}")
+    if not lines or tuple(name.lower() for name in lines[0]) != columns:
+        raise WindowError(f"{path} does not start with the columns {' '.join(columns)}")
     try:
         rows = np.array([[float(field) for field in line] for line in lines[1:]])
     except ValueError as error:
         raise WindowError(f"{path}: {error}") from error
-    if rows.ndim != 2 or rows.shape[0] < 2 or rows.shape[1] != len(COLUMNS):
+    if rows.ndim != 2 or rows.shape[0] < 2 or rows.shape[1] != len(columns):
         raise WindowError(f"{path} has rows of the wrong length or too few rows")
     if not np.all(np.isfinite(rows)):
         raise WindowError(f"{path} holds a value that is not a number")
     if np.any(np.diff(rows[:, 0]) <= 0):
         raise WindowError(f"{path}: time does not increase")
-    return {name: rows[:, index] for index, name in enumerate(COLUMNS)}
+    return {name: rows[:, index] for index, name in enumerate(columns)}
 
 
 def window_mean(time, values, start, stop):
@@ -70,13 +72,25 @@ def figures(currents, windows=WINDOWS):
             "keeper_na": 1e9 * window_mean(time, currents["i(vcells)"], *windows[-1])}
 
 
-def main():
+def awake_figures(currents, windows=WINDOWS):
+    """Always-on and main supply currents of the columns while powered up and idle."""
+    time = currents["time"]
+    return {"awake_ao_na": 1e9 * steady_current(time, -currents["i(vsupply_ao)"], windows),
+            "awake_vdd_na": 1e9 * steady_current(time, -currents["i(vsupply)"], windows)}
+
+
+def main(argv):
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("error: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
-        found = figures(read_currents(pathlib.Path(folder) / DATA))
+        if argv[1:] == ["awake"]:
+            found = awake_figures(read_currents(pathlib.Path(folder) / AWAKE_DATA, AWAKE_COLUMNS))
+        elif argv[1:]:
+            raise WindowError(f"unknown arguments {' '.join(argv[1:])}; give none or 'awake'")
+        else:
+            found = figures(read_currents(pathlib.Path(folder) / DATA))
     except WindowError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -86,4 +100,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

@@ -37,13 +37,13 @@ xsetn a xd VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.9
 xrstn b yd VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ mirror of xsetn
 xpdn b PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, power-down entry is not timed
 xlan a b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ hold only
-xlap a b VDD_AO VDD_AO sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ lifts a on a reset, so it sets the falling DOUT edge against the set's contention
+xlap a b VDD_AO VDD_AO sky130_fd_pr__pfet_01v8 w=0.64 l=0.18 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ lifts a on a reset, so it sets the falling DOUT edge against the set's contention
 xlbn b a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ hold only
-xlbp b a VDD_AO VDD_AO sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ mirror of xlap
+xlbp b a VDD_AO VDD_AO sky130_fd_pr__pfet_01v8 w=0.64 l=0.18 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ mirror of xlap
 
 * DOUT driver on VDD_AO
 xdn DOUT a VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ falling DOUT into 13 fF of port and wire
-xdp DOUT a VDD_AO VDD_AO sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ rising DOUT, as xdn
+xdp DOUT a VDD_AO VDD_AO sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ rising DOUT, as xdn
 
 * wire estimates
 cwx X VSS 1.0f

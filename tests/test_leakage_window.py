@@ -85,13 +85,43 @@ def test_missing_file_fails(tmp_path):
 
 def test_main_fails_without_its_folder(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert leakage_window.main() == 1
+    assert leakage_window.main(["leakage_window.py"]) == 1
     assert "gated_na" not in capsys.readouterr().out
 
 
 def test_main_prints_both_figures(monkeypatch, tmp_path, capsys):
     (tmp_path / "leakage_currents.txt").write_text((CASES / "steady.txt").read_text())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert leakage_window.main() == 0
+    assert leakage_window.main(["leakage_window.py"]) == 0
     out = capsys.readouterr().out
     assert "gated_na = 7" in out and "always_on_na = 8" in out
+
+
+def test_awake_figures_from_a_written_file():
+    currents = leakage_window.read_currents(CASES / "awake.txt", leakage_window.AWAKE_COLUMNS)
+    assert leakage_window.awake_figures(currents) == {"awake_ao_na": pytest.approx(50.0), "awake_vdd_na": pytest.approx(1500.0)}
+
+
+def test_awake_file_read_as_a_leakage_file_fails():
+    with pytest.raises(leakage_window.WindowError, match="columns"):
+        leakage_window.read_currents(CASES / "awake.txt")
+
+
+def test_main_prints_the_awake_figures(monkeypatch, tmp_path, capsys):
+    (tmp_path / "awake_currents.txt").write_text((CASES / "awake.txt").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert leakage_window.main(["leakage_window.py", "awake"]) == 0
+    out = capsys.readouterr().out
+    assert "awake_ao_na = 50" in out and "awake_vdd_na = 1500" in out
+
+
+def test_main_without_the_awake_file_fails(monkeypatch, tmp_path, capsys):
+    (tmp_path / "leakage_currents.txt").write_text((CASES / "steady.txt").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert leakage_window.main(["leakage_window.py", "awake"]) == 1
+    assert "awake_ao_na" not in capsys.readouterr().out
+
+
+def test_main_refuses_an_unknown_mode(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert leakage_window.main(["leakage_window.py", "asleep"]) == 1

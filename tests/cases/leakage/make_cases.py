@@ -36,3 +36,9 @@ write("short_row.txt", short)
 backwards = list(ROWS)
 backwards[4], backwards[5] = backwards[5], backwards[4]
 write("time_backwards.txt", backwards)
+
+# awake: 1.5 uA from VDD and 50 nA from VDD_AO
+AWAKE_HEADER = " time              i(vsupply)        i(vsupply_ao)"
+AWAKE_ROWS = [(f"{step * 25e-9:.10e}", "-1.5000000000e-06", "-5.0000000000e-08") for step in range(13)]
+lines = [AWAKE_HEADER] + [" " + " ".join(f"{field:>17}" for field in row) for row in AWAKE_ROWS]
+(HERE / "awake.txt").write_text("\n".join(lines) + "\n")
