@@ -43,26 +43,20 @@ def pfet(name, d, g, s, width, length, note):
 LOGIC_L = 0.3
 
 
-def inverter(name, out, a, n_width, p_width, note):
+def nand(name, out, a, b, n_width, p_width):
     return [
-        nfet(f"x{name}n", out, a, "VSS", n_width, LOGIC_L, note),
-        pfet(f"x{name}p", out, a, "VDD_AO", p_width, LOGIC_L, note),
+        nfet(f"x{name}na", out, a, f"{name}m", n_width, LOGIC_L, "series pair, holds the weight's channel when on"),
+        nfet(f"x{name}nb", f"{name}m", b, "VSS", n_width, LOGIC_L, "series pair"),
+        pfet(f"x{name}pa", out, a, "VDD_AO", p_width, LOGIC_L, "holds the weight off"),
+        pfet(f"x{name}pb", out, b, "VDD_AO", p_width, LOGIC_L, "holds the weight off"),
     ]
 
 
-def nor(name, out, a, b):
-    return [
-        nfet(f"x{name}na", out, a, "VSS", 0.42, LOGIC_L, "minimum, codes settle during reset"),
-        nfet(f"x{name}nb", out, b, "VSS", 0.42, LOGIC_L, "minimum"),
-        pfet(f"x{name}pa", f"{name}m", a, "VDD_AO", 0.84, LOGIC_L, "series pair"),
-        pfet(f"x{name}pb", out, b, f"{name}m", 0.84, LOGIC_L, "series pair"),
-    ]
-
-
-# Final drivers grow with the bit so that every drive node bounces by the same
-# fraction when TP swings, which keeps the steps equal.
-DRIVER_N = [0.42, 0.42, 0.63, 1.26]
-DRIVER_P = [0.42, 0.63, 1.26, 2.52]
+# Each bit's drive node is the output of a NAND of its magnitude bit and the sign. The nfets
+# grow with the weight, so that every drive node bounces by about the same fraction when TP
+# swings, which keeps the steps in ratio.
+DRIVER_N = [0.42, 0.42, 0.84, 1.68]
+DRIVER_P = [0.42, 0.42, 0.63, 1.26]
 
 
 def netlist():
@@ -72,19 +66,15 @@ def netlist():
         ".subckt trim_array VDD_AO VSS TS TM0 TM1 TM2 TM3 CAL TP TQ",
         "",
         "* sign decode",
-        nfet("xtsn", "tsb", "TS", "VSS", 0.42, LOGIC_L, "minimum, static during reads"),
+        nfet("xtsn", "tsb", "TS", "VSS", 0.42, LOGIC_L, "minimum, codes settle during the reset"),
         pfet("xtsp", "tsb", "TS", "VDD_AO", 0.42, LOGIC_L, "minimum"),
         nfet("xcaln", "calb", "CAL", "VSS", 0.42, LOGIC_L, "minimum, drives the half unit"),
         pfet("xcalp", "calb", "CAL", "VDD_AO", 0.42, LOGIC_L, "holds the half unit off like a bit 0 driver"),
     ]
     for bit in range(BITS):
-        lines += ["", f"* bit {bit} decode and driver, drive low turns the units on"]
-        lines += inverter(f"tmb{bit}", f"tmb{bit}", f"TM{bit}", 0.42, 0.42, "minimum")
-        lines += nor(f"ep{bit}", f"ep{bit}", "TS", f"tmb{bit}")
-        lines += nor(f"eq{bit}", f"eq{bit}", "tsb", f"tmb{bit}")
-        lines += inverter(f"dp{bit}", f"dp{bit}", f"ep{bit}", DRIVER_N[bit], DRIVER_P[bit],
-                          "one device holds the node in either state, sized to the bit's load")
-        lines += inverter(f"dq{bit}", f"dq{bit}", f"eq{bit}", DRIVER_N[bit], DRIVER_P[bit], "mirror of the TP driver")
+        lines += ["", f"* bit {bit} drivers, low turns the weight on"]
+        lines += nand(f"dp{bit}", f"dp{bit}", f"TM{bit}", "tsb", DRIVER_N[bit], DRIVER_P[bit])
+        lines += nand(f"dq{bit}", f"dq{bit}", f"TM{bit}", "TS", DRIVER_N[bit], DRIVER_P[bit])
     lines += ["", "* weights, gate on the integration node"]
     for bit in range(BITS):
         for copy in range(WEIGHT_COPIES[bit]):
