@@ -35,10 +35,10 @@ xiyp yd Y VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2
 * VDD_AO is above VDDV. PD clears the latch, which holds DOUT low in power-down and at a wake.
 xsetn a xd VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ overpowers xlap with VDDV at 1.62 V and VDD_AO at 1.98 V
 xrstn b yd VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ mirror of xsetn
-xpdn b PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, power-down entry is not timed
-xlan a b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ hold only
+xpdn b PD VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as wide as xsetn and xrstn, so the three share one diffusion
+xlan a b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ hold only
 xlap a b VDD_AO VDD_AO sky130_fd_pr__pfet_01v8 w=0.64 l=0.18 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ lifts a on a reset, so it sets the falling DOUT edge against the set's contention
-xlbn b a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ hold only
+xlbn b a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ hold only
 xlbp b a VDD_AO VDD_AO sky130_fd_pr__pfet_01v8 w=0.64 l=0.18 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ mirror of xlap
 
 * DOUT driver on VDD_AO
