@@ -19,6 +19,7 @@ LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20)
 
 # design rules that set the geometry below (um)
 SD = 0.29                   # contacted source or drain: cut 0.17 and 0.06 to each gate
+STEP = 0.08                 # extra region length where the diffusion steps between gate widths
 CUT = 0.17
 ENDCAP = 0.13
 DIFF_SPACE = 0.27
@@ -144,15 +145,28 @@ def strip(c, x0, y0, width, items, implant=None, down=False):
             x += item[0]
             index += 1
         else:
-            near = gate_widths[max(index - 1, 0):index + 1]
-            height = max(near) if near else width
+            left = gate_widths[index - 1] if index > 0 else None
+            right = gate_widths[index] if index < len(gate_widths) else None
+            height = max(value for value in (left, right) if value is not None)
             low, high = span(height)
-            c.box("diff", x, low, x + SD, high)
-            centre = x + SD / 2
+            start = x
+            # Next to a narrower gate the region keeps that gate's width for STEP, so that the
+            # gate's end cap stays clear of the wider diffusion.
+            if left is not None and left < height:
+                narrow_low, narrow_high = span(left)
+                c.box("diff", x, narrow_low, x + STEP, narrow_high)
+                start = x + STEP
+            c.box("diff", start, low, start + SD, high)
+            end = start + SD
+            if right is not None and right < height:
+                narrow_low, narrow_high = span(right)
+                c.box("diff", end, narrow_low, end + STEP, narrow_high)
+                end += STEP
+            centre = start + SD / 2
             regions.append(centre)
             first, last = c.cuts("licon", centre, low + 0.04, high - 0.04)
             c.box("li", centre - CUT / 2, first - 0.08, centre + CUT / 2, last + 0.08)
-            x += SD
+            x = end
     if implant:
         low, high = span(max(gate_widths))
         c.box(implant, x0 - 0.125, low - 0.125, x + 0.125, high + 0.125)
@@ -522,14 +536,198 @@ def sa_latch(layout):
     c.mcon(second["y"], up_b)
     c.via(second["y"], up_b)
     c.wire("m2", line["saei"], up_b, line["saei"], top + 1.0, 0.14)
-    if TEST_LABELS:
-        for net in ("X", "Y", "saei"):
-            c.label("m2_label", line[net], top + 0.8, net)
     c.label("m1_label", 0.5, top, "VDDV")
+
+    # reset and cross-coupled pfets on one strip in the VDDV well, mirrored about the axis
+    width_r, length_r = w("xrp"), l("xrp")
+    width_c, length_c = w("xcpp"), l("xcpp")
+    saei_level = top + 0.54
+    cross_level = saei_level + 0.47
+    base = cross_level + 0.35
+    items = ["TP", (length_r, "saei"), "VDDV", (length_r, "saei"), "X", (length_c, "Y", width_c), "VDDV",
+             (length_c, "X", width_c), "Y", (length_r, "saei"), "VDDV", (length_r, "saei"), "TQ"]
+    length = 7 * SD + 2 * STEP + 4 * length_r + 2 * length_c
+    rp_, gp, _ = strip(c, PITCH / 2 - length / 2, base, width_r, items, "psdm")
+    upper = base + max(width_r, width_c)
+    for index in (1, 3, 5):
+        c.box("li", rp_[index] - 0.085, top, rp_[index] + 0.085, base + 0.3)
+    y_pad, x_pad = gp[2] - 0.1, gp[3] + 0.1
+    for xg, px in ((gp[2], y_pad), (gp[3], x_pad)):
+        c.box("poly", xg - length_c / 2, cross_level, xg + length_c / 2, base)
+        c.box("poly", min(xg - length_c / 2, px - 0.135), cross_level - 0.165, max(xg + length_c / 2, px + 0.135),
+              cross_level + 0.165)
+        c.poly_pad(px, cross_level)
+    saei_pads = (gp[0] - 0.3, gp[5] + 0.3)
+    for (first, second), px in (((gp[0], gp[1]), saei_pads[0]), ((gp[4], gp[5]), saei_pads[1])):
+        for xg in (first, second):
+            c.box("poly", xg - length_r / 2, saei_level, xg + length_r / 2, base)
+        c.box("poly", min(first - length_r / 2, px - 0.135), saei_level - 0.165,
+              max(second + length_r / 2, px + 0.135), saei_level + 0.165)
+        c.poly_pad(px, saei_level)
+    c.box("npc", saei_pads[0] - 0.185, saei_level - 0.185, saei_pads[1] + 0.185, cross_level + 0.185)
+    # gate connections below the strip
+    for px in saei_pads:
+        c.mcon(px, saei_level)
+    c.wire("m1", saei_pads[0], saei_level, saei_pads[1], saei_level, 0.32, end=0.115)
+    c.via(line["saei"], saei_level)
+    c.wire("m2", line["saei"], saei_level, line["saei"], top, 0.14)
+    c.mcon(y_pad, cross_level)
+    c.wire("m1", y_pad, cross_level, line["Y"], cross_level, 0.32, end=0.13)
+    c.via(line["Y"], cross_level)
+    line["X_jump"] = x_pad
+    c.mcon(x_pad, cross_level)
+    c.via(x_pad, cross_level)
+    # nets between the pfet strip and the cross nfets, one met1 level each
+    level = {"TQ": upper + 0.36}
+    level["TP"] = level["TQ"] + 0.47
+    level["X"] = level["TP"] + 0.47
+    level["Y"] = level["X"] + 0.47
+    for index, net in ((2, "X"), (4, "Y"), (0, "TP"), (6, "TQ")):
+        c.box("li", rp_[index] - 0.085, base + 0.1, rp_[index] + 0.085, level[net] + 0.085)
+        c.mcon(rp_[index], level[net])
+    c.box("nwell", -0.18, top - 0.5, PITCH + 0.18, upper + 0.18)
+
+    # cross-coupled nfets, A B B A: xcnp split at the ends, xcnn sharing TQ in the middle
+    width_n, length_n = w("xcnp") / 2, l("xcnp")
+    base_n = level["Y"] + 0.5
+    single = 2 * SD + length_n
+    double = 3 * SD + 2 * length_n
+    x0 = PITCH / 2 - (2 * single + double + 2 * DIFF_SPACE) / 2
+    r1, g1, _ = strip(c, x0, base_n, width_n, ["X", (length_n, "Y"), "TP"])
+    r2, g2, _ = strip(c, x0 + single + DIFF_SPACE, base_n, width_n, ["Y", (length_n, "X"), "TQ", (length_n, "X"), "Y"])
+    r3, g3, _ = strip(c, x0 + single + double + 2 * DIFF_SPACE, base_n, width_n, ["TP", (length_n, "Y"), "X"])
+    c.box("nsdm", x0 - 0.125, base_n - 0.125, x0 + 2 * single + double + 2 * DIFF_SPACE + 0.125, base_n + width_n + 0.125)
+    top_n = base_n + width_n
+    # the stubs of r2[2] and rp_[4] overlap, so they share one cut
+    for x, net in ((r1[0], "X"), (r3[1], "X"), (r2[0], "Y"), (r2[2], "Y"), (r2[1], "TQ"), (r1[1], "TP"), (r3[0], "TP")):
+        c.box("li", x - 0.085, level[net] - 0.085, x + 0.085, base_n + 0.1)
+        if net == "Y" and abs(x - rp_[4]) < 0.17:
+            continue
+        if net == "TP" and abs(x - rp_[0]) < 0.36:
+            # too close for a second cut: joined on li to the reset drain's cut
+            c.box("li", rp_[0], level[net] - 0.085, x, level[net] + 0.085)
+            continue
+        c.mcon(x, level[net])
+    if TEST_LABELS:
+        print({key: round(value, 3) for key, value in level.items()}, "pads", g1[0] + 0.1, g3[0] - 0.1, "regions", r1, r2, r3)
+    # A gates to Y, B gates to X
+    # Both regions of an end island run down past the Y level, so its gate is contacted above
+    # the strip and reaches the Y level on met2.
+    a_level = top_n + 0.35
+    a_pads = (g1[0] - 0.1, g3[0] + 0.1)
+    for xg, px in zip((g1[0], g3[0]), a_pads):
+        c.box("poly", xg - length_n / 2, top_n, xg + length_n / 2, a_level)
+        c.box("poly", min(xg - length_n / 2, px - 0.135), a_level - 0.165, max(xg + length_n / 2, px + 0.135),
+              a_level + 0.165)
+        c.poly_pad(px, a_level)
+        c.mcon(px, a_level)
+        c.via(px, a_level)
+        c.via(px, level["Y"])
+        c.wire("m2", px, level["Y"], px, a_level, 0.14)
+    b_pad = rp_[2]
+    for xg in g2:
+        c.box("poly", xg - length_n / 2, level["X"], xg + length_n / 2, base_n)
+    c.box("poly", min(g2[0] - length_n / 2, b_pad - 0.135), level["X"] - 0.165, g2[1] + length_n / 2, level["X"] + 0.165)
+    c.poly_pad(b_pad, level["X"])
+    c.box("npc", b_pad - 0.185, level["X"] - 0.185, b_pad + 0.185, level["X"] + 0.185)
+    line["TP"], line["TQ"] = 1.4, PITCH - 1.4
+    pins = {"X": [line["X"], rp_[2], x_pad, r1[0], r3[1]], "Y": [line["Y"], rp_[4], r2[0], *a_pads],
+            "TP": [rp_[0], r1[1], r3[0], line["TP"]], "TQ": [rp_[6], r2[1], line["TQ"]]}
+    for net, xs in pins.items():
+        c.wire("m1", min(xs), level[net], max(xs), level[net], 0.32, end=0.13)
+    for net in ("X", "Y", "TP", "TQ"):
+        c.via(line[net], level[net])
+    c.wire("m2", line["X"], top, line["X"], level["X"], 0.14)
+    c.wire("m2", x_pad, cross_level, x_pad, level["X"], 0.14)
+    c.via(x_pad, level["X"])
+    c.wire("m2", line["Y"], top, line["Y"], level["Y"], 0.14)
+
+    # input pair, A B B A on one strip with shared sources: TP at the ends, TQ in the middle
+    width_i, length_i = w("xinp") / 2, l("xinp")
+    far = top_n + 0.6
+    near = far + 0.6
+    base_i = near + 0.4
+    length = 5 * SD + 4 * length_i
+    x0 = PITCH / 2 - length / 2
+    ri, gi, x_end = strip(c, x0, base_i, width_i, ["TP", (length_i, "INP"), "tail", (length_i, "INN"), "TQ",
+                                                   (length_i, "INN"), "tail", (length_i, "INP"), "TP"], "nsdm")
+    top_i = base_i + width_i
+    # dummy gates on field at the ends, at the gates' pitch
+    for x in (x0 - SD - length_i, x_end + SD):
+        c.box("poly", x, base_i - ENDCAP, x + length_i, top_i + ENDCAP)
+    # the inner gates (INN) end on a bar near the strip, the outer ones (INP) on one further out
+    for xg in gi[1:3]:
+        c.box("poly", xg - length_i / 2, near, xg + length_i / 2, base_i)
+    c.box("poly", gi[1] - length_i / 2, near - 0.165, gi[2] + length_i / 2, near + 0.165)
+    for xg in (gi[0], gi[3]):
+        c.box("poly", xg - length_i / 2, far, xg + length_i / 2, base_i)
+    c.box("poly", gi[0] - length_i / 2, far - 0.165, gi[3] + length_i / 2, far + 0.165)
+    for level_pad, net in ((near, "INN"), (far, "INP")):
+        c.poly_pad(PITCH / 2, level_pad)
+        c.mcon(PITCH / 2, level_pad)
+        c.box("m1", PITCH / 2 - 0.115, level_pad - 0.145, PITCH / 2 + 0.3, level_pad + 0.145)
+        c.label("m1_label", PITCH / 2, level_pad, net)
+    c.box("npc", PITCH / 2 - 0.185, far - 0.185, PITCH / 2 + 0.185, near + 0.185)
+
+    # drains and sources above the pair
+    above = {"TQ": top_i + 0.36}
+    above["TP"] = above["TQ"] + 0.47
+    above["tail"] = above["TP"] + 0.47
+    for index, net in enumerate(["TP", "tail", "TQ", "tail", "TP"]):
+        c.box("li", ri[index] - 0.085, top_i - 0.1, ri[index] + 0.085, above[net] + 0.085)
+        c.mcon(ri[index], above[net])
+
+    # tail, two fingers between VSS regions, gate from the saei line
+    width_t, length_t = w("xtail") / 2, l("xtail")
+    base_t = above["tail"] + 0.36 + 0.47
+    gate_level = above["tail"] + 0.47
+    length = 3 * SD + 2 * length_t
+    rt, gt, _ = strip(c, PITCH / 2 - length / 2, base_t, width_t, ["VSS", (length_t, "saei"), "tail", (length_t, "saei"), "VSS"], "nsdm")
+    top_t = base_t + width_t
+    for xg in gt:
+        c.box("poly", xg - length_t / 2, gate_level, xg + length_t / 2, base_t)
+    # saei steps out past the cross nfets' gate jumper on its way up to the tail
+    tail_gate = PITCH - 0.5
+    c.box("poly", gt[0] - length_t / 2, gate_level - 0.165, tail_gate + 0.135, gate_level + 0.165)
+    c.poly_pad(tail_gate, gate_level)
+    c.mcon(tail_gate, gate_level)
+    c.via(tail_gate, gate_level)
+    c.wire("m1", line["saei"], saei_level, tail_gate, saei_level, 0.32, end=0.13)
+    c.via(tail_gate, saei_level)
+    c.wire("m2", tail_gate, saei_level, tail_gate, gate_level, 0.14)
+    c.box("li", rt[1] - 0.085, above["tail"] - 0.085, rt[1] + 0.085, base_t + 0.1)
+    c.mcon(rt[1], above["tail"])
+    rail = top_t + DIFF_SPACE + TAP_HALF
+    for index in (0, 2):
+        c.box("li", rt[index] - 0.085, top_t - 0.1, rt[index] + 0.085, rail)
+
+    bars = {"tail": [ri[1], ri[3], rt[1]], "TP": [ri[0], ri[4], line["TP"]], "TQ": [ri[2], line["TQ"]]}
+    for net, xs in bars.items():
+        c.wire("m1", min(xs), above[net], max(xs), above[net], 0.32, end=0.13)
+    for net in ("TP", "TQ"):
+        c.via(line[net], above[net])
+        c.wire("m2", line[net], level[net], line[net], above[net], 0.14)
+        c.label("m2_label", line[net], above[net], net)
+
+    # VSS rail at the top, strapped on met2 to the VSS rail below the buffers
+    c.box("tap", 0, rail - TAP_HALF, PITCH, rail + TAP_HALF)
+    c.box("psdm", -0.125, rail - TAP_HALF - 0.125, PITCH + 0.125, rail + TAP_HALF + 0.125)
+    c.box("li", 0, rail - 0.17, PITCH, rail + 0.17)
+    c.box("m1", 0, rail - 0.24, PITCH, rail + 0.24)
+    x = 0.12
+    while x + CUT + 0.12 <= PITCH:
+        c.box("licon", x, rail - 0.085, x + CUT, rail + 0.085)
+        c.box("mcon", x, rail - 0.085, x + CUT, rail + 0.085)
+        x += 0.36
+    strap = 0.2
+    for y in (out.y0, rail):
+        c.via(strap, y)
+    c.wire("m2", strap, out.y0, strap, rail, 0.14)
     c.label("m1_label", 0.5, supply, "VDD_AO")
     c.label("m1_label", 0.5, 0.0, "VSS")
     c.box("m1", 0, 0 - 0.24, STRAP, out.y0 + 0.24)
     return c, line, top
+
 
 
 def main(argv=None):
