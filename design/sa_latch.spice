@@ -45,12 +45,4 @@ xlbp b a VDD_AO VDD_AO sky130_fd_pr__pfet_01v8 w=0.64 l=0.18 ad=0.186 as=0.186 p
 xdn DOUT a VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ falling DOUT into 13 fF of port and wire
 xdp DOUT a VDD_AO VDD_AO sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ rising DOUT, as xdn
 
-* wire estimates
-cwx X VSS 1.0f
-cwy Y VSS 1.0f
-cwp TP VSS 1.0f
-cwq TQ VSS 1.0f
-cwt tail VSS 1.0f
-cws saei VSS 2.0f
-cwd DOUT VSS 2.0f
 .ends sa_latch

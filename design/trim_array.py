@@ -86,7 +86,7 @@ def netlist():
     lines += ["", "* half unit for rounding, on only during calibration"]
     lines.append(nfet("xhalfp", "calb", "TP", "calb", WEIGHT_W, HALF_L, "half a unit more than xhalfq"))
     lines.append(nfet("xhalfq", "calb", "TQ", "calb", WEIGHT_W, UNIT_L, "one unit, cancels the rest of xhalfp"))
-    lines += ["", "* wire estimates", "cwp TP VSS 1.0f", "cwq TQ VSS 1.0f", ".ends trim_array", ""]
+    lines += [".ends trim_array", ""]
     return "\n".join(lines)
 
 
