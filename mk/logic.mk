@@ -7,6 +7,9 @@ YOSYS ?= yosys
 LOGIC_BUILD := build/logic
 LOGIC_RTL := rtl/trim_sar.sv
 LOGIC_BENCH := tests/logic
+LOGIC_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LOGIC_LIBERTY := $(LOGIC_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+LOGIC_MODELS := $(LOGIC_CELLS)/verilog/primitives.v $(LOGIC_CELLS)/verilog/sky130_fd_sc_hd.v
 
 .PHONY: logic logic-test logic-report logic-read
 all: logic
@@ -26,7 +29,22 @@ $(LOGIC_BUILD)/trim_sar_reset_tb.vvp: $(LOGIC_RTL) $(LOGIC_BENCH)/trim_sar_reset
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s trim_sar_reset_tb -o $@ $^
 
-LOGIC_IMAGES := $(LOGIC_BUILD)/trim_sar_tb_votes1.vvp $(LOGIC_BUILD)/trim_sar_tb_votes3.vvp $(LOGIC_BUILD)/trim_sar_reset_tb.vvp
+# Gate netlist on the kit's hd cells, for the reset test. The RTL's if/else turns an unknown
+# condition into the else branch, so a register left out of the reset can stay hidden there.
+$(LOGIC_BUILD)/trim_sar_gates.v: $(LOGIC_RTL)
+	@mkdir -p $(@D)
+	$(YOSYS) -q -l $(LOGIC_BUILD)/synth.log -p "read_slang $<; synth -top trim_sar -flatten; \
+	  dfflibmap -liberty $(LOGIC_LIBERTY); abc -liberty $(LOGIC_LIBERTY); opt_clean -purge; \
+	  write_verilog -noattr -noexpr $@"
+
+# Functional cell models, with 1 ps from clock to Q so that no flop sees its neighbour's new value
+$(LOGIC_BUILD)/trim_sar_gates_reset_tb.vvp: $(LOGIC_BUILD)/trim_sar_gates.v $(LOGIC_BENCH)/trim_sar_reset_tb.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0.001 -DGATES -s trim_sar_reset_tb -o $@ \
+	  $< $(LOGIC_MODELS) $(LOGIC_BENCH)/trim_sar_reset_tb.sv
+
+LOGIC_IMAGES := $(LOGIC_BUILD)/trim_sar_tb_votes1.vvp $(LOGIC_BUILD)/trim_sar_tb_votes3.vvp \
+  $(LOGIC_BUILD)/trim_sar_reset_tb.vvp $(LOGIC_BUILD)/trim_sar_gates_reset_tb.vvp
 
 # Each bench exits non-zero on a failure, so make stops on the first one.
 logic-test: logic-read $(LOGIC_IMAGES)

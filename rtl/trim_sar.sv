@@ -1,16 +1,17 @@
 // Trim search of the eight sense-amplifier columns.
 //
 // We run one successive approximation per column over u = v + 16, where v = (-1)^TS * TM.
-// Each trial code is held while the columns fire once to let the trim array settle and then
-// VOTES more times, and a bit stays set when the majority of those fires says the code is
-// still too low. DOUT goes straight into a register and is judged one edge later. CAL adds
-// half a step in the column, so the first code above the last low trial is the nearest code,
-// and it is written only once PD is known to have stayed low past the last sample.
+// Each trial code is held while the columns fire IGNORED_FIRES times and then VOTES more times,
+// and a bit stays set when the majority of the counted fires says the code is still too low.
+// DOUT goes straight into a register and is judged one edge later. CAL adds half a step in the
+// column, so the first code above the last low trial is the nearest code, and it is written
+// only once PD is known to have stayed low past the last sample.
 
 `timescale 1ns / 1ps
 
 module trim_sar #(
     parameter int VOTES = 1,
+    parameter int IGNORED_FIRES = 2,
     parameter int WAKE_CYCLES = 8
 ) (
     input  logic        CLK,
@@ -24,12 +25,15 @@ module trim_sar #(
     output logic [31:0] TM
 );
 
-    if (VOTES < 1 || VOTES % 2 == 0 || WAKE_CYCLES < 1) begin : bad_parameters
-        $error("trim_sar needs an odd VOTES and a WAKE_CYCLES of at least 1");
+    if (VOTES < 1 || VOTES % 2 == 0 || IGNORED_FIRES < 1 || WAKE_CYCLES < 1) begin : bad_parameters
+        $error("trim_sar needs an odd VOTES and an IGNORED_FIRES and a WAKE_CYCLES of at least 1");
     end
 
-    // Edges per decision, for the settling fire, the VOTES counted fires and the judgement
-    localparam int SLOTS = VOTES + 2;
+    // Edges per decision, for the ignored fires, the VOTES counted fires and the judgement.
+    // The first ignored fire may see a code that is still decoding. The second keeps a DOUT
+    // that resolves after its capture edge harmless, because the register then still holds
+    // the answer of a fire on the same, settled code.
+    localparam int SLOTS = IGNORED_FIRES + VOTES + 1;
     localparam int SLOT_BITS = $clog2(SLOTS);
     localparam int COUNT_BITS = $clog2(VOTES + 1);
     localparam int WAKE_BITS = $clog2(WAKE_CYCLES + 1);
@@ -121,8 +125,8 @@ module trim_sar #(
         end
     end
 
-    // Search. A slot counts the edges since the trial was applied. The sample registered at
-    // slot 1 is the fire that had too little time to settle, and the next VOTES are counted.
+    // Search. A slot counts the edges since the trial was applied. The samples registered up
+    // to slot IGNORED_FIRES are ignored, and the next VOTES are counted.
     always_ff @(posedge CLK or negedge reset_n) begin
         if (!reset_n) begin
             CAL <= 1'b0;
@@ -159,7 +163,7 @@ module trim_sar #(
                 end
             end else begin
                 slot <= slot + 1'b1;
-                if (slot >= SLOT_BITS'(2))
+                if (slot > SLOT_BITS'(IGNORED_FIRES))
                     for (int c = 0; c < 8; c++)
                         ones[c] <= ones[c] + dout_sample[c];
             end

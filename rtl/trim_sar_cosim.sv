@@ -5,6 +5,7 @@
 // d_cosim takes the inputs and then the outputs in this port order, each vector MSB first.
 module trim_sar_cosim #(
     parameter int VOTES = 1,
+    parameter int IGNORED_FIRES = 2,
     parameter int WAKE_CYCLES = 8
 ) (
     input  logic        CLK,
@@ -18,6 +19,6 @@ module trim_sar_cosim #(
     output logic [31:0] TM
 );
 
-    trim_sar #(.VOTES(VOTES), .WAKE_CYCLES(WAKE_CYCLES)) logic_core (.*);
+    trim_sar #(.VOTES(VOTES), .IGNORED_FIRES(IGNORED_FIRES), .WAKE_CYCLES(WAKE_CYCLES)) logic_core (.*);
 
 endmodule

@@ -1,4 +1,5 @@
-// Reset test of trim_sar, where no output bit may be X or Z once RST_N is asserted
+// Reset test of trim_sar, where no output bit may be X or Z once RST_N is asserted.
+// Compiled with GATES defined, it runs on the synthesised netlist.
 
 `timescale 1ns / 1ps
 
@@ -105,7 +106,11 @@ module trim_sar_reset_tb;
         #0.1 sample("reset during a search");
         sample_cycles(4, "reset during a search");
 
-        $display("trim_sar_reset_tb took %0d samples", samples);
+`ifdef GATES
+        $display("trim_sar_reset_tb on the gate netlist took %0d samples", samples);
+`else
+        $display("trim_sar_reset_tb on the RTL took %0d samples", samples);
+`endif
         $display("unknown_outputs = %0d", unknown_outputs);
         if (samples < 100)
             $fatal(1, "reset test took only %0d samples", samples);

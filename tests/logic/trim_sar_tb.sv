@@ -5,13 +5,14 @@
 module trim_sar_tb;
 
     parameter int VOTES = 1;
+    parameter int IGNORED_FIRES = 2;
 
     localparam real PERIOD = 5.0;
     localparam real SAE_AT = 2.6;
     localparam real RESOLVE = 1.2;
     localparam real SETTLE = 5.0;
     localparam int WAKE_CYCLES = 8;
-    localparam int SEARCH_CYCLES = 5 * (VOTES + 2);
+    localparam int SEARCH_CYCLES = 5 * (IGNORED_FIRES + VOTES + 1);
     localparam int DONE_CYCLES = SEARCH_CYCLES + 2;
 
     logic        CLK = 1'b0;
@@ -23,7 +24,7 @@ module trim_sar_tb;
     logic [7:0]  TS;
     logic [31:0] TM;
 
-    trim_sar #(.VOTES(VOTES), .WAKE_CYCLES(WAKE_CYCLES)) dut (.*);
+    trim_sar #(.VOTES(VOTES), .IGNORED_FIRES(IGNORED_FIRES), .WAKE_CYCLES(WAKE_CYCLES)) dut (.*);
 
     int failures = 0;
 
@@ -51,7 +52,9 @@ module trim_sar_tb;
     endfunction
 
     // Column model. A fire less than SETTLE after the trim code changed reads at random,
-    // because the trim array has not finished decoding the new code.
+    // because the trim array has not finished decoding the new code. DOUT follows SAE by
+    // resolve, which a test may set past the next edge.
+    real        resolve = RESOLVE;
     real        trip[8];
     real        step[8];
     bit         noisy = 1'b0;
@@ -85,8 +88,7 @@ module trim_sar_tb;
             if (noisy && CAL && settled && (settled_fires - 1) % VOTES == c % VOTES)
                 decision[c] = !decision[c];
         end
-        #(RESOLVE);
-        latch = decision;
+        latch <= #(resolve) decision;
     end
 
     // Input isolation while powered down
@@ -97,9 +99,12 @@ module trim_sar_tb;
     real cal_rise_time = -1, cal_fall_time = -1, done_rise_time = -1;
     bit  out_of_reset = 1'b0;
 
+    int  cal_rise_edges[$], done_rise_edges[$];
+
     always @(posedge CAL) begin
         cal_rises++;
         cal_rise_time = $realtime;
+        cal_rise_edges.push_back(edge_of($realtime));
     end
 
     always @(negedge CAL) cal_fall_time = $realtime;
@@ -107,6 +112,7 @@ module trim_sar_tb;
     always @(posedge CAL_DONE) begin
         done_rises++;
         done_rise_time = $realtime;
+        done_rise_edges.push_back(edge_of($realtime));
     end
 
     // Icarus 13 gives $isunknown of a concatenation as 1 for known bits, so we test the XOR.
@@ -163,6 +169,10 @@ module trim_sar_tb;
     task automatic wait_edges(input int n);
         repeat (n) @(posedge CLK);
         #1;
+    endtask
+
+    task automatic wait_until(input int edge_number);
+        wait_edges(edge_number - edge_of($realtime));
     endtask
 
     task automatic power_down(input int cycles);
@@ -348,6 +358,60 @@ module trim_sar_tb;
         calibrate(1'b1, "after PD during a search");
     endtask
 
+    // CAL_START registered at the write edge plus offset, from the last trial to just after the
+    // write. Before the write edge the request is ignored, and from it on it starts a search at
+    // the next edge. The codes of the first search must be written either way.
+    task automatic test_request_near_write(input int offset);
+        int    cal_count = cal_rise_edges.size();
+        int    done_count = done_rise_edges.size();
+        int    first_start = edge_of($realtime) + 2;
+        int    write_edge = first_start + DONE_CYCLES;
+        int    request_edge = write_edge + offset;
+        string what = $sformatf("request at %0d edges from the write", offset);
+
+        set_codes(1'b0, 0.3, 3.0);
+        CAL_START = 1'b1;
+        wait_edges(1);
+        CAL_START = 1'b0;
+        fork
+            begin
+                wait_until(request_edge - 1);
+                CAL_START = 1'b1;
+                wait_edges(1);
+                CAL_START = 1'b0;
+            end
+            begin
+                wait_until(write_edge);
+                check(CAL_DONE && done_rise_edges.size() == done_count + 1 && done_rise_edges[done_count] == write_edge,
+                      $sformatf("%s: the first search was not written at edge %0d", what, write_edge));
+                check_codes($sformatf("%s, first search", what));
+            end
+        join
+        wait_until(request_edge + DONE_CYCLES + 4);
+
+        if (offset >= 0) begin
+            check(cal_rise_edges.size() == cal_count + 2 && cal_rise_edges[cal_count + 1] == request_edge + 1,
+                  $sformatf("%s: no second search from edge %0d", what, request_edge + 1));
+            check(done_rise_edges.size() == done_count + 2
+                  && done_rise_edges[done_count + 1] == request_edge + 1 + DONE_CYCLES,
+                  $sformatf("%s: the second search was not written", what));
+        end else begin
+            check(cal_rise_edges.size() == cal_count + 1, $sformatf("%s: the request was served", what));
+            check(done_rise_edges.size() == done_count + 1, $sformatf("%s: CAL_DONE rose again", what));
+        end
+        check(CAL_DONE, $sformatf("%s: CAL_DONE low at the end", what));
+        check_codes(what);
+    endtask
+
+    // DOUT settles only after the edge that should take it, so every sample holds the fire
+    // before. The second ignored fire makes that answer one on the settled code as well.
+    task automatic test_late_dout(input real delay);
+        resolve = delay;
+        test_rounding(3.0);
+        test_rails();
+        resolve = RESOLVE;
+    endtask
+
     task automatic test_reset_during_search();
         set_codes(1'b0, 0.3, 3.0);
         CAL_START = 1'b1;
@@ -395,9 +459,15 @@ module trim_sar_tb;
         test_power_down_near_end(PERIOD - 0.001);
         test_power_down_near_end(PERIOD + 0.001);
 
+        for (int offset = -(IGNORED_FIRES + VOTES + 3); offset <= 2; offset++)
+            test_request_near_write(offset);
+
+        test_late_dout(PERIOD - SAE_AT + 0.05);
+        test_late_dout(PERIOD - SAE_AT + 2.0);
+
         test_reset_during_search();
 
-        $display("trim_sar_tb with VOTES %0d", VOTES);
+        $display("trim_sar_tb with VOTES %0d and IGNORED_FIRES %0d", VOTES, IGNORED_FIRES);
         $display("failures = %0d", failures);
         // With +report the count is the result, for a caller that judges it.
         if (failures != 0 && !$test$plusargs("report"))
