@@ -1,4 +1,4 @@
-* held_code: residual offset with a given trim code, at 25 C and then at the row temperature
+* held_code: trip point with a given trim code at the row temperature, after an optional check at 25 C
 .include ../design/column.spice
 
 * supplies through 1 ohm
@@ -45,6 +45,16 @@ rs2 low_s sel2 1k
 rs3 low_s sel3 1k
 rcal low_s cal 1k
 
+* Search window and the 25 C check of the trip that a calibration run found with this code.
+* A check margin of 0 leaves the check out.
+.param search_center=0 search_span=0.1 search_steps=12 check_split=0 check_margin=0
+.csparam search_center={search_center}
+.csparam search_span={search_span}
+.csparam search_steps={search_steps}
+.csparam check_split={check_split}
+.csparam check_margin={check_margin}
+.csparam supply={vdd}
+
 * trim code, sign and magnitude bits
 .param trim_code=0
 .param code_magnitude={abs(trim_code)}
@@ -63,55 +73,115 @@ xdut vdd vdd_ao 0 pd pre_b sae sel0 sel1 sel2 sel3 bl0 bl1 bl2 bl3 blb0 blb1 blb
 + cal ts tm0 tm1 tm2 tm3 dout column
 cdout dout 0 10f
 
+.option klu
+
 .control
 set num_threads=1
+save v(dout) v(vdd_ao)
 set measure_temp = $temp
-foreach pass 0 1
-  if $pass = 0
-    option temp=25
-  else
-    option temp = $measure_temp
-  end
 
-  * reads every 5 ns, decision checked at 4.75 ns, next split applied in reset
-  delete all
+* Reads every 5 ns, each taken at 4.75 ns, and the next split applied in the reset phase. The
+* first fire after the operating point is ignored, because it can be off by a few tenths of
+* a millivolt. The step is held to 9.5 ps, because a step that divides the sources' 50 ps grid
+* can add up to a stop time without landing on it exactly, and the stop is then passed.
+
+* Check at 25 C: reads at the calibration trip minus, plus and minus the margin must give 0, 1, 0
+if check_margin > 0
+  option temp = 25
   let k = 0
-  while k < 13
+  while k < 3
     let tstop = k * 5e-9 + 4.75e-9
     stop when time = $&tstop
     let k = k + 1
   end
-  tran 5p 65n 0 10p
-  let searches = 12
-  let lo = -0.1
-  let hi = 0.1
-  let split = 0
+  let split = check_split - check_margin
+  let vp = supply + split / 2
+  let vn = supply - split / 2
+  alter vbl dc = $&vp
+  alter vblb dc = $&vn
+  tran 5p 19.75n 0 9.5p
+  let wrong = 0
   let k = 0
-  while k < searches
+  while k < 4
     let n = length(time) - 1
-    let level = v(vdd)[n]
-    if v(dout)[n] > v(vdd_ao)[n] / 2
-      let hi = split
-    else
-      let lo = split
+    if abs(time[n] - k * 5e-9 - 4.75e-9) > 1e-12
+      echo "error: the run missed a read of the check"
+      quit 1
     end
-    let split = (lo + hi) / 2
-    let vp = level + split / 2
-    let vn = level - split / 2
+    if k > 0
+      let decision = v(dout)[n] gt (v(vdd_ao)[n] / 2)
+      if decision <> (k eq 2)
+        let wrong = wrong + 1
+      end
+    end
+    if k < 3
+      let split = check_split - check_margin * (1 - 2 * (k eq 1))
+      let vp = supply + split / 2
+      let vn = supply - split / 2
+      alter vbl dc = $&vp
+      alter vblb dc = $&vn
+      resume
+    end
+    let k = k + 1
+  end
+  if wrong > 0
+    echo "error: the held code misses the calibration run's trip at 25 C, so the two runs did not simulate the same sample"
+    quit 1
+  end
+  delete all
+end
+
+* Bisection over search_center +- search_span at the row temperature
+option temp = $measure_temp
+let k = 0
+while k < search_steps
+  let tstop = k * 5e-9 + 4.75e-9
+  stop when time = $&tstop
+  let k = k + 1
+end
+let tend = search_steps * 5e-9 + 4.75e-9
+let split = search_center
+let vp = supply + split / 2
+let vn = supply - split / 2
+alter vbl dc = $&vp
+alter vblb dc = $&vn
+tran 5p $&tend 0 9.5p
+resume
+let lo = search_center - search_span
+let hi = search_center + search_span
+let lows = 0
+let highs = 0
+let k = 0
+while k < search_steps
+  let n = length(time) - 1
+  if abs(time[n] - k * 5e-9 - 9.75e-9) > 1e-12
+    echo "error: the run missed a read of the search"
+    quit 1
+  end
+  if v(dout)[n] > v(vdd_ao)[n] / 2
+    let hi = split
+    let highs = highs + 1
+  else
+    let lo = split
+    let lows = lows + 1
+  end
+  let split = (lo + hi) / 2
+  if k < search_steps - 1
+    let vp = supply + split / 2
+    let vn = supply - split / 2
     alter vbl dc = $&vp
     alter vblb dc = $&vn
     resume
-    let k = k + 1
   end
-  if $pass = 0
-    let held_25_mv = 1000 * split
-    print held_25_mv
-  else
-    let held_mv = 1000 * split
-    print held_mv
-  end
-  alter vbl dc = $&level
-  alter vblb dc = $&level
+  let k = k + 1
 end
+
+* no figure unless the search saw both answers
+if lows = 0 or highs = 0
+  echo "error: the search saw one answer only, so the trip lies outside its window"
+  quit 1
+end
+let held_mv = 1000 * split
+print held_mv
 .endc
 .end

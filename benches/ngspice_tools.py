@@ -60,14 +60,21 @@ def cells_netlist(names):
     return "\n".join((ROOT / "design" / f"{name}.spice").read_text() for name in names)
 
 
-def deck(source, header, netlist, folder, extra=""):
-    """A runnable deck: the bench's title, the corner's header, the cells, then the bench body."""
+def deck(source, header, netlist, folder, extra="", column=None):
+    """A runnable deck: the bench's title, the corner's header, the cells, then the bench body.
+
+    column replaces the column subcircuit, for tests with a stand-in of known trip.
+    """
     title, body = source.read_text().split("\n", 1)
 
     def include(match):
         return f'.include "{(source.parent / match[1]).resolve()}"'
 
     body = re.sub(r"(?m)^\.include\s+(\.\./\S+)", include, body)
+    if column:
+        body, count = re.subn(r'(?m)^\.include "[^"]*/design/column\.spice"', f'.include "{column}"', body)
+        if count != 1:
+            raise BenchError(f"{source.name} includes no column to replace")
     if "trim_sar_cosim" in body:
         image = ROOT / "build" / "logic" / "trim_sar_cosim.vvp"
         if not image.exists():

@@ -58,3 +58,8 @@ logic-report: logic-read $(LOGIC_IMAGES)
 logic-read: $(LOGIC_RTL)
 	@mkdir -p $(LOGIC_BUILD)
 	$(YOSYS) -q -l $(LOGIC_BUILD)/read.log -p "read_slang $<; hierarchy -check -top trim_sar; proc; check -assert"
+
+# Resolve delay 0.1 mV from the trip, which sets the calibration timing; outside CI
+.PHONY: small-input
+small-input:
+	python3 benches/small_input.py

@@ -6,15 +6,20 @@
 + TM16 TM17 TM18 TM19 TM20 TM21 TM22 TM23 TM24 TM25 TM26 TM27 TM28 TM29 TM30 TM31
 + VDD_AO VSS
 
-* inputs, one threshold at half the always-on supply so that no edge passes through X
-ain [%vd(CLK VSS) %vd(RST_N VSS) %vd(CAL_START VSS) %vd(PD VSS)
-+ %vd(DOUT7 VSS) %vd(DOUT6 VSS) %vd(DOUT5 VSS) %vd(DOUT4 VSS)
+* Inputs, one threshold at half the always-on supply so that no edge passes through X.
+* CLK is delayed by the clock tree's latency to the DOUT registers and DOUT by its input buffer
+* and the register's setup, both from the routed flow at the slow corner, so that the logic
+* takes DOUT 0.18 ns after the CLK edge at the pin, as the registers do, and misses a later one.
+aclk [%vd(CLK VSS)] [d_clk] trim_sar_clock
+.model trim_sar_clock adc_bridge in_low={vdd_ao/2} in_high={vdd_ao/2} rise_delay=915p fall_delay=915p
+adout [%vd(DOUT7 VSS) %vd(DOUT6 VSS) %vd(DOUT5 VSS) %vd(DOUT4 VSS)
 + %vd(DOUT3 VSS) %vd(DOUT2 VSS) %vd(DOUT1 VSS) %vd(DOUT0 VSS)]
-+ [d_clk d_rst_n d_cal_start d_pd d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0]
-+ trim_sar_in
++ [d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0] trim_sar_dout
+.model trim_sar_dout adc_bridge in_low={vdd_ao/2} in_high={vdd_ao/2} rise_delay=732p fall_delay=732p
+ain [%vd(RST_N VSS) %vd(CAL_START VSS) %vd(PD VSS)] [d_rst_n d_cal_start d_pd] trim_sar_in
 .model trim_sar_in adc_bridge in_low={vdd_ao/2} in_high={vdd_ao/2} rise_delay=10p fall_delay=10p
 
-* logic, in port order with every vector MSB first
+* logic, in port order with every vector MSB first, outputs 0.3 ns after the registers' clock
 alogic [d_clk d_rst_n d_cal_start d_pd d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0]
 + [d_cal d_cal_done d_ts7 d_ts6 d_ts5 d_ts4 d_ts3 d_ts2 d_ts1 d_ts0
 + d_tm31 d_tm30 d_tm29 d_tm28 d_tm27 d_tm26 d_tm25 d_tm24 d_tm23 d_tm22 d_tm21 d_tm20 d_tm19 d_tm18 d_tm17 d_tm16

@@ -4,15 +4,20 @@ trim_sar through d_cosim with behavioural columns: calibration, then stop, alter
 .param vdd_ao=1.8
 .include $ROOT/rtl/trim_sar_cosim.spice
 
-* column stand-in, with trip in mV at code 0, step in mV per code and split in volts
+* Column stand-in, with trip in mV at code 0, step in mV per code and split in volts. The
+* code and CAL reach the decision decode seconds late, and DOUT follows SAE by resolve seconds.
+.param resolve=1.2n decode=10p
 .subckt column_model SPLIT SAE PD CAL TS TM0 TM1 TM2 TM3 DOUT trip=0 step=3
-bcode code 0 v = (1 - 2*u(v(TS) - {vdd_ao/2})) * (u(v(TM0) - {vdd_ao/2}) + 2*u(v(TM1) - {vdd_ao/2})
-+ + 4*u(v(TM2) - {vdd_ao/2}) + 8*u(v(TM3) - {vdd_ao/2}))
-bdecide decide 0 v = {vdd_ao} * u(1000*v(SPLIT) - {trip} - v(code)*{step} - u(v(CAL) - {vdd_ao/2})*{step/2})
+aport [TS TM0 TM1 TM2 TM3 CAL] [d_ts d_tm0 d_tm1 d_tm2 d_tm3 d_cal] column_decode
+.model column_decode adc_bridge in_low={vdd_ao/2} in_high={vdd_ao/2} rise_delay={decode} fall_delay={decode}
+adecoded [d_ts d_tm0 d_tm1 d_tm2 d_tm3 d_cal] [sign bit0 bit1 bit2 bit3 half] column_decoded
+.model column_decoded dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=10p t_fall=10p
+bcode code 0 v = (1 - 2*v(sign)) * (v(bit0) + 2*v(bit1) + 4*v(bit2) + 8*v(bit3))
+bdecide decide 0 v = {vdd_ao} * u(1000*v(SPLIT) - {trip} - v(code)*{step} - v(half)*{step/2})
 aread [decide SAE PD] [d_decide d_sae d_pd] column_read
 .model column_read adc_bridge in_low={vdd_ao/2} in_high={vdd_ao/2} rise_delay=10p fall_delay=10p
 alatch d_decide d_sae null null d_latch null column_latch
-.model column_latch d_dff clk_delay=1.2n set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p
+.model column_latch d_dff clk_delay={resolve} set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p
 aisolate [d_latch ~d_pd] d_out column_isolate
 .model column_isolate d_and rise_delay=10p fall_delay=10p
 adrive [d_out] [DOUT] column_drive
@@ -52,7 +57,7 @@ cdone cal_done 0 5f
 set num_threads=1
 stop when time=300n
 stop when time=380n
-tran 20p 500n
+tran 20p 540n
 
 * first calibration, read at the first stop
 let last = length(time) - 1
@@ -72,7 +77,7 @@ let out_high_v = v(cal_done)[last]
 echo "codes: $&code"
 print codes_wrong cal_done_first out_high_v
 
-* CAL from edge 110 ns for 15 cycles and CAL_DONE 17 cycles after its rise, both about 0.36 ns late through the bridges
+* CAL from edge 110 ns for 20 cycles and CAL_DONE 22 cycles after its rise, both about 1.27 ns late through the bridges
 meas tran cal_rise when v(cal)={vdd_ao/2} rise=1
 meas tran cal_fall when v(cal)={vdd_ao/2} fall=1
 meas tran cal_done_rise when v(cal_done)={vdd_ao/2} rise=1
