@@ -42,6 +42,8 @@ set outside [at_mean_arrival clk]
 
 # Column outputs
 # DOUT holds the last decision until the next SAE and is valid 1.2 ns after it.
+# Near its trip during calibration it can come later, which the logic's second
+# ignored fire of each trial absorbs.
 set_input_delay {*}$outside -max [expr {$sae + $resolve}] [get_ports {DOUT[*]}]
 set_input_delay {*}$outside -min $sae [get_ports {DOUT[*]}]
 
@@ -61,10 +63,10 @@ set_false_path -hold -from [get_ports {RST_N PD}]
 set_output_delay {*}$outside -max [expr {$period - $sae + $trim_decode}] [get_ports {CAL TS[*] TM[*]}]
 set_output_delay {*}$outside -min 0.0 [get_ports {CAL TS[*] TM[*]}]
 
-# The logic ignores the fire in the period where a trial code changes and
-# reads the one after, and the memory reads no column before it has sampled
-# CAL_DONE, which rises with the written codes. Every change of CAL, TS and
-# TM is therefore read two periods after its edge. Hold stays on that edge.
+# The logic counts no fire of the period where a trial code changes, and the
+# memory reads no column before it has sampled CAL_DONE, which rises with the
+# written codes. Every change of CAL, TS and TM is therefore read two periods
+# after its edge at the earliest. Hold stays on that edge.
 set_multicycle_path -setup 2 -to [get_ports {CAL TS[*] TM[*]}]
 set_multicycle_path -hold 1 -to [get_ports {CAL TS[*] TM[*]}]
 

@@ -26,7 +26,7 @@ module trim_sar #(
 );
 
     if (VOTES < 1 || VOTES % 2 == 0 || IGNORED_FIRES < 1 || WAKE_CYCLES < 1) begin : bad_parameters
-        $error("trim_sar needs an odd VOTES and an IGNORED_FIRES and a WAKE_CYCLES of at least 1");
+        $error("trim_sar needs an odd VOTES, and IGNORED_FIRES and WAKE_CYCLES of at least 1");
     end
 
     // Edges per decision, for the ignored fires, the VOTES counted fires and the judgement.

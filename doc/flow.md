@@ -4,8 +4,8 @@
 
 ```
 route_violations = 0
-slack_slow_ns = 0.1228
-slack_fast_ns = 0.0898
+slack_slow_ns = 0.1045
+slack_fast_ns = 0.0677
 ```
 
 The slack at a corner is the worst of setup (with recovery) and hold (with removal), with the derates of the SDC (0.95 early and 1.05 late on cells and nets) and the parasitics that OpenRCX extracted from the routed database. The violation count is the number of markers that `check_drc` leaves in the final database, and it must agree with the report that `check_drc` writes. A missing log or figure, a tool error or a disagreement stops the script with a message and no figures (`flow/figures.py`, tested by `tests/test_flow.py`).
@@ -29,7 +29,7 @@ The settings are in `flow/config.mk`. Everything else is the platform's default.
 
 ## Corners
 
-The logic runs from the always-on supply at 1.62 to 1.98 V and −40 to 105 °C. The kit's hd libraries stop at 1.60 V for ss and at 1.95 V for ff, and the hot ones are characterised at 100 °C, so no library lies exactly on a corner of that range. We take the library at or just outside each end and choose the temperature by timing the routed database with both candidates (the database of the results below, same SDC, one OpenSTA session for each library).
+The logic runs from the always-on supply at 1.62 to 1.98 V and −40 to 105 °C. The kit's hd libraries stop at 1.60 V for ss and at 1.95 V for ff, and the hot ones are characterised at 100 °C, so no library lies exactly on a corner of that range. We take the library at or just outside each end and choose the temperature by timing the routed database with both candidates (the database of the logic with one ignored fire per trial, same SDC, one OpenSTA session for each library).
 
 | Library | Worst setup (ns) | Worst hold (ns) | Used as |
 |---|---|---|---|
@@ -46,7 +46,7 @@ The SDC (`flow/trim_sar.sdc`) sets a 200 MHz clock on CLK with 0.2 ns of setup a
 
 | Port | Min (ns) | Max (ns) | Driver or load | Basis |
 |---|---|---|---|---|
-| DOUT[7:0] | 2.6 | 3.8 | `lpflow_inputiso0p_1`, standing in for the column's DOUT driver | DOUT holds the last decision until SAE rises 2.6 ns after CLK, and is valid 1.2 ns later. |
+| DOUT[7:0] | 2.6 | 3.8 | `lpflow_inputiso0p_1`, standing in for the column's DOUT driver | DOUT holds the last decision until SAE rises 2.6 ns after CLK, and is valid 1.2 ns later. Near its trip during calibration it can come later, which the logic's second ignored fire absorbs (Trim logic, Sampling DOUT). |
 | CAL_START | 0.1 | 2.0 | `buf_4` | Synchronous request from the memory's control logic. |
 | RST_N, PD | | 2.5 (path) | `buf_4` | Asynchronous. A max delay of half a period with no hold or removal check. |
 | CAL, TS, TM | 0 | 5.0 − 2.6 + decode, over two periods | 50, 30, 20 fF | The trim array must have decoded the code before the SAE that reads it. |
@@ -72,31 +72,33 @@ The SDC takes 1.55 ns when the slow corner is timed and 0.55 ns at the fast one 
 
 ## Results
 
-The figures at the top come from `signoff sim signoff/klovis_sense.toml flow` on this machine, and a run of `bash flow/run.sh` just before it gave the same three figures. All three rows are met.
+The figures at the top come from `make flow` on this machine, run twice on this logic with the same three figures. All three rows are met.
 
 | Figure | Value |
 |---|---|
 | route_violations | 0 |
-| slack_slow_ns | 0.1228 |
-| slack_fast_ns | 0.0898 |
-| run time (wall, 2 cores) | 3 min 29 s and 3 min 45 s in the two runs, of which global routing 34 s and detailed routing 1 min 46 s and 2 min 0 s |
-| standard cells | 759 without tap cells, including 118 flip-flops (698 cells and 6441 µm² after synthesis) |
-| cell area | 7737 µm² with 216 tap cells, 49 % of the core |
-| die | 128.9 µm × 128.9 µm |
+| slack_slow_ns | 0.1045 |
+| slack_fast_ns | 0.0677 |
+| run time (`/usr/bin/time make flow`, 2 cores) | 2 min 51 s wall and 240 s of CPU, of which global routing 22 s and detailed routing 1 min 37 s (wall) |
+| standard cells | 740 without tap and fill cells, including 118 flip-flops (686 cells and 6370 µm² after synthesis) |
+| cell area | 7609 µm² with 211 tap cells, 49 % of the core |
+| die | 128.2 µm × 128.2 µm |
 
 Worst slack of each path group in the same database, from an OpenSTA session on it with the flow's SDC at each corner:
 
 | Paths | Slow setup (ns) | Slow hold (ns) | Fast setup (ns) | Fast hold (ns) |
 |---|---|---|---|---|
-| registers to CAL, TS, TM | 1.788 | 1.456 | 5.719 | 0.411 |
-| DOUT to dout_sample | 0.123 | 2.880 | 0.754 | 2.656 |
-| CAL_START to cal_start_sample | 1.973 | 0.342 | 2.578 | 0.141 |
-| register to register | 0.968 | 0.627 | 3.707 | 0.157 |
-| reset release (recovery, removal) | 2.466 | 0.129 | 4.092 | 0.090 |
-| registers to CAL_DONE | 1.446 | 1.167 | 2.377 | 0.323 |
-| RST_N, PD (max delay) | 1.877 | | 2.336 | |
+| registers to CAL, TS, TM | 1.672 | 1.452 | 5.673 | 0.415 |
+| DOUT to dout_sample | 0.142 | 2.875 | 0.763 | 2.652 |
+| CAL_START to cal_start_sample | 1.977 | 0.345 | 2.578 | 0.143 |
+| register to register | 0.644 | 0.625 | 3.652 | 0.156 |
+| reset release (recovery, removal) | 2.675 | 0.104 | 4.146 | 0.068 |
+| registers to CAL_DONE | 1.487 | 1.115 | 2.388 | 0.311 |
+| RST_N, PD (max delay) | 1.873 | | 2.335 | |
 
-The slow corner is now set by DOUT, whose 1.2 ns window holds the flow's input buffer (a `clkdlybuf4s15_1`, 0.39 ns) and the register's setup. The fast corner is set by the removal check of the reset release.
+Both corners are set by the removal check of the reset release. The tightest setup path at the slow corner is DOUT, whose 1.2 ns window holds the flow's input buffer (a `clkdlybuf4s15_1`, 0.383 ns) and the register's setup (0.349 ns). The DOUT registers see 0.915 ns of clock latency there, so they take DOUT 0.183 ns after the CLK edge at the macro's pin, and the co-simulation's bridges are set from these three figures (Trim logic, Use in ngspice).
+
+The logic with one ignored fire per trial gave slack_slow_ns = 0.1228 and slack_fast_ns = 0.0898 in the same flow. With the second ignored fire the register paths lost 0.32 ns of setup slack at the slow corner (0.968 to 0.644 ns) and the DOUT paths gained 19 ps, so the reset release now sets both corners.
 
 ## Slow-corner miss of the one-decision-a-period logic
 
