@@ -1,4 +1,4 @@
-* energy: read energy of one column, four reads cycling SEL, precharge of its four pairs included
+* energy: read energy of one column, four reads cycling SEL, precharge of its four pairs included, worst of codes -15, 0, +15
 .include ../design/column.spice
 
 * supplies through 1 ohm
@@ -51,11 +51,15 @@ rsel3 sel3_s sel3 1k
 vlow low_s 0 0
 rpd low_s pd 1k
 rcal low_s cal 1k
-rts low_s ts 1k
-rtm0 low_s tm0 1k
-rtm1 low_s tm1 1k
-rtm2 low_s tm2 1k
-rtm3 low_s tm3 1k
+
+* trim code, set for each run
+vts ts_s 0 0
+vtm tm_s 0 0
+rts ts_s ts 1k
+rtm0 tm_s tm0 1k
+rtm1 tm_s tm1 1k
+rtm2 tm_s tm2 1k
+rtm3 tm_s tm3 1k
 
 xdut vdd vdd_ao 0 pd pre_b sae sel0 sel1 sel2 sel3 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3
 + cal ts tm0 tm1 tm2 tm3 dout column
@@ -63,18 +67,80 @@ cdout dout 0 10f
 
 .control
 set num_threads=1
-* the first read settles the column, the next four are counted
-tran 10p 25n 0 20p
-let p_vdd = -v(vdd_s) * i(vsup)
-let p_ao = -v(vao_s) * i(vsao)
-let p_in = -v(sae_s) * i(vsae) - v(pre_s) * i(vpre) - v(sel0_s) * i(vsel0) - v(sel1_s) * i(vsel1) - v(sel2_s) * i(vsel2) - v(sel3_s) * i(vsel3)
-meas tran e_vdd integ p_vdd from=5n to=25n
-meas tran e_ao integ p_ao from=5n to=25n
-meas tran e_in integ p_in from=5n to=25n
-let read_fj = (e_vdd + e_ao + e_in) / 4 * 1e15
-let vdd_fj = e_vdd / 4 * 1e15
-let ao_fj = e_ao / 4 * 1e15
-let inputs_fj = e_in / 4 * 1e15
-print vdd_fj ao_fj inputs_fj read_fj
+let vao = @vsao[dc]
+let failures = 0
+let worst = 0
+let vdd_fj = 0
+let ao_fj = 0
+let inputs_fj = 0
+
+* One run a code. The first read settles the column and the next four are counted, each
+* checked against its pair's data at the end of its cycle. The figures are defined before the
+* first run so that they outlive its plot.
+foreach code -15 0 15
+  let sign = 0
+  let magnitude = 0
+  if $code < 0
+    let sign = vao
+  end
+  if $code <> 0
+    let magnitude = vao
+  end
+  alter vts dc = $&sign
+  alter vtm dc = $&magnitude
+  tran 10p 25n 0 20p
+
+  let k = 1
+  while k <= 4
+    let at = k * 5e-9 + 4.75e-9
+    let out = -1
+    meas tran out find v(dout) at=$&at
+    let level = v(vdd_ao)[length(time) - 1]
+    let expected = 1 - k % 2
+    let correct = 0
+    if expected = 1 and out > 0.9 * level
+      let correct = 1
+    end
+    if expected = 0 and out < 0.1 * level and out > -0.5
+      let correct = 1
+    end
+    if correct = 0
+      echo "wrong read: code $code read $&k gave DOUT = $&out V where $&expected was stored"
+      let failures = failures + 1
+    end
+    let k = k + 1
+  end
+
+  * charge from each supply and the inputs over the counted reads
+  let p_vdd = -v(vdd_s) * i(vsup)
+  let p_ao = -v(vao_s) * i(vsao)
+  let p_in = -v(sae_s) * i(vsae) - v(pre_s) * i(vpre) - v(sel0_s) * i(vsel0) - v(sel1_s) * i(vsel1) - v(sel2_s) * i(vsel2) - v(sel3_s) * i(vsel3)
+  let e_vdd = -1
+  let e_ao = -1
+  let e_in = -1
+  meas tran e_vdd integ p_vdd from=5n to=25n
+  meas tran e_ao integ p_ao from=5n to=25n
+  meas tran e_in integ p_in from=5n to=25n
+  if e_vdd = -1 or e_ao = -1 or e_in = -1
+    echo "error: code $code energy measure did not run"
+    let failures = failures + 1
+  end
+  let code_fj = (e_vdd + e_ao + e_in) / 4 * 1e15
+  echo "code $code read energy $&code_fj fJ"
+  if code_fj > worst
+    let worst = code_fj
+    let vdd_fj = e_vdd / 4 * 1e15
+    let ao_fj = e_ao / 4 * 1e15
+    let inputs_fj = e_in / 4 * 1e15
+  end
+end
+
+* a wrong read leaves no energy to report
+if failures = 0
+  echo "vdd_fj = $&vdd_fj"
+  echo "ao_fj = $&ao_fj"
+  echo "inputs_fj = $&inputs_fj"
+  echo "read_fj = $&worst"
+end
 .endc
 .end

@@ -56,37 +56,60 @@ cdout dout 0 10f
 
 .control
 set num_threads=1
-* reads every 5 ns, decision checked at 4.75 ns, next split applied in reset
-let steps = 11
+
+* one read every 5 ns, DOUT taken at 4.75 ns, the next split applied during reset
+let reads = 11
 let k = 0
-while k < steps + 1
+while k < reads
   let tstop = k * 5e-9 + 4.75e-9
   stop when time = $&tstop
   let k = k + 1
 end
-let tend = (steps + 1) * 5e-9
-let lo = -0.08
-let hi = 0.08
+let tend = reads * 5e-9
+let bottom = -0.08
+let top = 0.08
+let lo = bottom
+let hi = top
 let split = 0
+let ones = 0
+let zeros = 0
 tran 5p $&tend 0 10p
+
+* bisection on the split
 let k = 0
-while k < steps
+while k < reads
   let n = length(time) - 1
   let level = v(vdd)[n]
-  if v(dout)[n] > level / 2
+  let out = v(dout)[n] / v(vdd_ao)[n]
+  if out > 0.5
     let hi = split
   else
     let lo = split
   end
-  let split = (lo + hi) / 2
-  let vp = level + split / 2
-  let vn = level - split / 2
-  alter vbl dc = $&vp
-  alter vblb dc = $&vn
-  resume
+  if out > 0.9
+    let ones = ones + 1
+  end
+  if out < 0.1
+    let zeros = zeros + 1
+  end
   let k = k + 1
+  if k < reads
+    let split = (lo + hi) / 2
+    let vp = level + split / 2
+    let vn = level - split / 2
+    alter vbl dc = $&vp
+    alter vblb dc = $&vn
+    resume
+  end
 end
-let untrimmed_mv = 1000 * split
-print untrimmed_mv
+
+* A stuck DOUT or a trip beyond the range leaves one side of the interval at its end.
+let trip = (lo + hi) / 2
+if ones = 0 or zeros = 0 or lo = bottom or hi = top
+  echo "no trip inside -80 to +80 mV: $&ones reads at 1, $&zeros at 0, last interval $&lo to $&hi V"
+else
+  let untrimmed_mv = 1000 * trip
+  print untrimmed_mv
+end
 .endc
 .end

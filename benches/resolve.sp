@@ -60,6 +60,7 @@ cdout dout 0 10f
 
 .control
 set num_threads=1
+
 * per code: 12 search reads, then trip - 50 mV, trip + 50 mV, trip - 50 mV
 let searches = 12
 let perc = searches + 3
@@ -71,59 +72,97 @@ while k < reads
   let k = k + 1
 end
 let tend = reads * 5e-9 + 1e-9
-let lo = -0.1
-let hi = 0.1
+let bottom = -0.1
+let top = 0.1
+let lo = bottom
+let hi = top
+let ones = 0
+let zeros = 0
 let split = 0
 let trip = 0
 let phase = 0
 let code = 0
+let failures = 0
 let wrong = 0
+let previous = 0
 let worst = 0
-let delays = 0
 tran 5p $&tend
+
 let k = 0
 while k < reads
   let n = length(time) - 1
   let level = v(vdd)[n]
-  let half = level / 2
-  let decision = 0
-  if v(dout)[n] > half
-    let decision = 1
-  end
+  let half = v(vdd_ao)[n] / 2
+  let out = v(dout)[n] / v(vdd_ao)[n]
 
-  * search step or checked read
+  * search step
   if phase < searches
-    if decision = 1
+    if out > 0.5
       let hi = split
     else
       let lo = split
     end
-    let trip = (lo + hi) / 2
-  else
-    let expected = 0
-    if phase = searches + 1
-      let expected = 1
+    if out > 0.9
+      let ones = ones + 1
     end
-    if decision <> expected
+    if out < 0.1
+      let zeros = zeros + 1
+    end
+    let trip = (lo + hi) / 2
+  end
+
+  * the search must have seen both decisions and ended inside its range
+  if phase = searches - 1
+    let trim = 15 * (code - 1)
+    if ones = 0 or zeros = 0 or lo = bottom or hi = top
+      echo "code $&trim: no trip inside -100 to +100 mV: $&ones reads at 1, $&zeros at 0"
+      let failures = failures + 1
+    else
+      let trip_mv = 1000 * trip
+      echo "code $&trim trip $&trip_mv mV"
+    end
+  end
+
+  * Checked reads at a clean level. The delay is taken where this read and the one before it
+  * were right, so DOUT must have crossed, once on each edge.
+  if phase >= searches
+    let correct = 0
+    if phase = searches + 1
+      if out > 0.9
+        let correct = 1
+      end
+    else
+      if out < 0.1
+        let correct = 1
+      end
+    end
+    if correct = 0
       let wrong = wrong + 1
     end
-    if phase > searches
+    if phase > searches and correct = 1 and previous = 1
       let from = k * 5e-9 + 2e-9
+      let delay = -1
       meas tran delay trig v(sae) val=$&half td=$&from rise=1 targ v(dout) val=$&half td=$&from cross=1
-      let delays = delays + 1
+      if delay <= 0
+        echo "error: no DOUT edge after SAE in read $&k"
+        quit 1
+      end
       if delay > worst
         let worst = delay
       end
     end
+    let previous = correct
   end
 
-  * next read
+  * next read, the code changes after the last checked read
   let phase = phase + 1
   if phase = perc
     let phase = 0
     let code = code + 1
-    let lo = -0.1
-    let hi = 0.1
+    let lo = bottom
+    let hi = top
+    let ones = 0
+    let zeros = 0
     if code = 1
       alter vts dc = 0
       alter vtm dc = 0
@@ -154,10 +193,10 @@ while k < reads
   let k = k + 1
 end
 
-* a wrong read leaves no delay to report
+* a failed search or a wrong read leaves no delay to report
 let wrong_reads = wrong
 print wrong_reads
-if wrong = 0
+if wrong = 0 and failures = 0
   let delay_ns = worst * 1e9
   print delay_ns
 end

@@ -1,0 +1,68 @@
+import re
+import sys
+
+import pytest
+
+import stand_in
+
+sys.path.insert(0, str(stand_in.ROOT / "benches"))
+import macro  # noqa: E402
+
+
+def run_macro(folder, params="stub_step=3m stub_trip=10m", edit=None):
+    return stand_in.run("macro.sp", folder, params, edit=edit)
+
+
+def test_committed_deck_is_the_script_output():
+    first, rest = macro.deck().split("\n", 1)
+    assert (stand_in.ROOT / "benches" / "macro.sp").read_text().split("\n", 2)[2] == rest
+
+
+def test_data_alternates_on_every_column():
+    for column in range(macro.COLUMNS):
+        bits = [macro.bit(column, cycle % 4) for cycle in range(macro.READ_CYCLE, macro.READ_CYCLE + 9)]
+        assert all(a != b for a, b in zip(bits, bits[1:]))
+    assert [macro.bit(column, 0) for column in range(4)] == [0, 1, 0, 1]
+
+
+@pytest.fixture(scope="module")
+def good(tmp_path_factory):
+    return run_macro(tmp_path_factory.mktemp("good"))
+
+
+def test_reads_at_the_set_split(good):
+    assert good.figures["correct_reads"] == macro.READS
+    assert good.figures["split_low_mv"] == pytest.approx(macro.SPLIT_MV, abs=1)
+    assert good.figures["split_high_mv"] == pytest.approx(macro.SPLIT_MV, abs=1)
+    assert good.errors() == []
+
+
+def dead_column(name, text):
+    """Column 3's SAE on VSS, as a strap left out."""
+    if name != "sense_array.spice":
+        return text
+    return re.sub(r"(?m)^(xcol3 VDD VDD_AO VSS PD PRE_B) SAE ", r"\1 VSS ", text)
+
+
+def test_dead_column_fails_every_read(tmp_path):
+    run = run_macro(tmp_path, edit=dead_column)
+    assert run.figures["correct_reads"] == 0
+    assert run.errors() == []
+
+
+def test_split_out_of_reach_gives_no_count(tmp_path):
+    def weak_cells(name, text):
+        return text.replace("w=0.42 l=5 ", "w=0.42 l=25 ") if name == "macro.sp" else text
+    run = run_macro(tmp_path, edit=weak_cells)
+    assert "correct_reads" not in run.figures
+    assert "the trial reads gave no word-line pulse" in run.log
+    assert run.errors() == []
+
+
+def test_late_search_gives_no_count(tmp_path):
+    def late_request(name, text):
+        return text.replace("pwl(0 0 3n 0 3.05n {vdd_ao})", "pwl(0 0 70n 0 70.05n {vdd_ao})") if name == "macro.sp" else text
+    run = run_macro(tmp_path, edit=late_request)
+    assert "correct_reads" not in run.figures
+    assert "the search did not lie between" in run.log
+    assert run.errors() == []
