@@ -13,7 +13,7 @@ TRIALS = 3  # reads that set the word-line pulse before the counted reads
 WIDTH = 0.5  # ns, word-line pulse of the first trial
 SPLIT_MV = 50
 SPLIT_TOLERANCE_MV = 3
-MAX_STEP = "50p"
+MAX_STEP = "100p"
 
 FIRST_READ = READ_CYCLE * PERIOD
 COUNTED = (READ_CYCLE + TRIALS) * PERIOD
@@ -33,7 +33,7 @@ rsao vao_s vdd_ao 1
 
 * bitline cell, a long access nfet and a data nfet
 .subckt bitcell bl wl data vss
-xaccess bl wl mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xaccess bl wl mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xdata mid data vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends bitcell
 vone one 0 {{vdd}}
@@ -79,7 +79,7 @@ def bit(column, pair):
 
 
 def pattern():
-    lines = ["", "* each pair's 60 fF bitlines and cells; a stored 1 pulls BLB down"]
+    lines = ["", "* each pair's bitlines, 60 fF and a cell each (a stored 1 pulls BLB down)"]
     for column in range(COLUMNS):
         for pair in range(4):
             index = 4 * column + pair

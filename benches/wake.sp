@@ -81,16 +81,21 @@ xdut vdd vdd_ao 0 pd pre_b sae sel0 sel1 sel2 sel3
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 sense_array
 
 * Columns 0 to 3 read data that flips every read, even columns on BL and odd on BLB. Columns 4
-* to 7 hold 1, 0, 1, 0, so a first read that comes out inverted on every column still leaves
-* columns that must toggle in the next one.
+* and 5 read data that flips every second read, and columns 6 and 7 hold 1 and 0. Whether a
+* failed read 1 comes out right too late, inverted, or with the data of read 0 left on the
+* bitlines, some column must still toggle in read 2.
 vone one 0 {vdd}
 vzero zero 0 0
+vslow slow_source 0 pulse(0 {vdd} 10.9n 50p 50p 9.95n 20n)
+rslow slow_source slow 1k
+vslow_b slow_b_source 0 pulse({vdd} 0 10.9n 50p 50p 9.95n 20n)
+rslow_b slow_b_source slow_b 1k
 xarray0 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 wl data data_b column_bitlines
 xarray1 bl4 bl5 bl6 bl7 blb4 blb5 blb6 blb7 wl data_b data column_bitlines
 xarray2 bl8 bl9 bl10 bl11 blb8 blb9 blb10 blb11 wl data data_b column_bitlines
 xarray3 bl12 bl13 bl14 bl15 blb12 blb13 blb14 blb15 wl data_b data column_bitlines
-xarray4 bl16 bl17 bl18 bl19 blb16 blb17 blb18 blb19 wl zero one column_bitlines
-xarray5 bl20 bl21 bl22 bl23 blb20 blb21 blb22 blb23 wl one zero column_bitlines
+xarray4 bl16 bl17 bl18 bl19 blb16 blb17 blb18 blb19 wl slow slow_b column_bitlines
+xarray5 bl20 bl21 bl22 bl23 blb20 blb21 blb22 blb23 wl slow_b slow column_bitlines
 xarray6 bl24 bl25 bl26 bl27 blb24 blb25 blb26 blb27 wl zero one column_bitlines
 xarray7 bl28 bl29 bl30 bl31 blb28 blb29 blb30 blb31 wl one zero column_bitlines
 
@@ -187,9 +192,12 @@ while step < runs
     let t_end = start + 4.75e-9
     let t_read = -1
     foreach column 0 1 2 3 4 5 6 7
-      * read k of column c < 4 expects 1 when k + c is even (BLB pulled)
+      * read k expects 1 where BLB is pulled
       let expect = 1 - ((k + $column) % 2)
       if $column >= 4
+        let expect = 1 - ((floor(k / 2) + $column) % 2)
+      end
+      if $column >= 6
         let expect = 1 - ($column % 2)
       end
       let before = -1
@@ -269,6 +277,7 @@ while step < runs
       let failures = failures + 1
     else
       let wake = 1e9 * (t_first - t_release)
+      echo "read $&first is the first correct read, $&wake ns after release"
     end
     let vdd_level = -1
     let vddv_low = -1

@@ -1,5 +1,6 @@
 """Bench decks run around the comparator stand-in, for the tests of their searches and judgements."""
 
+import dataclasses
 import pathlib
 import re
 import subprocess
@@ -7,24 +8,31 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+IMAGE = ROOT / "build" / "logic" / "trim_sar_cosim.vvp"
+INCLUDE = re.compile(r"(?m)^\.include\s+(\S+)\s*$")
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
 sys.path.insert(0, str(ROOT / "benches"))
 import ngspice_tools  # noqa: E402
 
-INCLUDE = re.compile(r"(?m)^\.include\s+(\S+)\s*$")
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-IMAGE = ROOT / "build" / "logic" / "trim_sar_cosim.vvp"
 
+@dataclasses.dataclass
+class Run:
+    code: int
+    log: str
+    figures: dict
 
-def comparator():
-    text = (CASES / "comparator_column.spice").read_text()
-    return text.replace(".subckt column ", ".subckt comparator ").replace(".ends column", ".ends comparator")
+    def errors(self):
+        return [line.strip() for line in self.log.splitlines() if line.strip().lower().startswith("error")]
 
 
 def column(shell):
-    """The stand-in column, bare or inside comparator_in_column's precharge, header and driver."""
+    """The stand-in column, bare or inside comparator_in_column's precharge, header and output."""
+    text = (CASES / "comparator_column.spice").read_text()
     if not shell:
-        return (CASES / "comparator_column.spice").read_text()
-    return comparator() + "\n" + (CASES / "comparator_in_column.spice").read_text()
+        return text
+    text = text.replace(".subckt column ", ".subckt comparator ").replace(".ends column", ".ends comparator")
+    return text + "\n" + (CASES / "comparator_in_column.spice").read_text()
 
 
 def logic(folder):
@@ -42,9 +50,7 @@ def deck(bench, folder, params="", shell=True, edit=None):
     """The bench's deck with the stand-in in place of the column, and square-law bitline cells.
 
     params follow the stand-in's own defaults. edit, if given, changes the bench's own text and
-    that of any other included file: edit(name, text) returns the new text."""
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    that of any file that it includes: edit(name, text) returns the new text."""
     source = ROOT / "benches" / bench
     text = source.read_text()
     title, body = (edit(source.name, text) if edit else text).split("\n", 1)
@@ -58,28 +64,18 @@ def deck(bench, folder, params="", shell=True, edit=None):
         text = (source.parent / name).read_text()
         return edit(pathlib.Path(name).name, text) if edit else text
 
-    body = INCLUDE.sub(lambda match: include(match), body)
+    body = INCLUDE.sub(include, body)
     header = [".param vdd=1.8 vdd_ao=1.8", (CASES / "level1_nfet.spice").read_text()]
     return "\n".join([title, *header, body])
-
-
-class Run:
-    def __init__(self, code, log, figures):
-        self.code = code
-        self.log = log
-        self.figures = figures
-
-    def errors(self):
-        return [line.strip() for line in self.log.splitlines() if line.strip().startswith("error")]
 
 
 def run(bench, folder, params="", shell=True, edit=None):
     """Runs the deck in ngspice and keeps its exit code, its log and the figures that it printed."""
     folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     name = pathlib.Path(bench).stem
-    text = deck(bench, folder, params, shell, edit)
     (folder / ".spiceinit").write_text(ngspice_tools.SPICEINIT)
-    (folder / f"{name}.sp").write_text(text)
+    (folder / f"{name}.sp").write_text(deck(bench, folder, params, shell, edit))
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)

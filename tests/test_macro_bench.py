@@ -50,19 +50,14 @@ def test_dead_column_fails_every_read(tmp_path):
     assert run.errors() == []
 
 
-def test_split_out_of_reach_gives_no_count(tmp_path):
-    def weak_cells(name, text):
-        return text.replace("w=0.42 l=5 ", "w=0.42 l=25 ") if name == "macro.sp" else text
-    run = run_macro(tmp_path, edit=weak_cells)
+def test_split_out_of_reach_and_late_search_give_no_count(tmp_path):
+    def weak_cells_late_request(name, text):
+        if name != "macro.sp":
+            return text
+        text = text.replace("w=0.42 l=4 ", "w=0.42 l=25 ")
+        return text.replace("pwl(0 0 3n 0 3.05n {vdd_ao})", "pwl(0 0 70n 0 70.05n {vdd_ao})")
+    run = run_macro(tmp_path, edit=weak_cells_late_request)
     assert "correct_reads" not in run.figures
     assert "the trial reads gave no word-line pulse" in run.log
-    assert run.errors() == []
-
-
-def test_late_search_gives_no_count(tmp_path):
-    def late_request(name, text):
-        return text.replace("pwl(0 0 3n 0 3.05n {vdd_ao})", "pwl(0 0 70n 0 70.05n {vdd_ao})") if name == "macro.sp" else text
-    run = run_macro(tmp_path, edit=late_request)
-    assert "correct_reads" not in run.figures
     assert "the search did not lie between" in run.log
     assert run.errors() == []

@@ -1,8 +1,10 @@
-* comparator_in_column: the comparator stand-in inside a column's precharge, header and DOUT driver
+* comparator_in_column: the comparator stand-in inside a column's precharge, header and output
 * Expects the stand-in's subcircuit renamed to comparator. header_tau is the RC of the header
-* into VDDV. slow_code puts DOUT behind 10 kohm and 30 fF at one code, slow_edge slows only rising (1)
-* or only falling (2) DOUT, and heavy_code draws heavy_current more from VDD at one code.
-* sae_load is a resistor from SAE to VSS.
+* into VDDV. slow_code puts DOUT behind 10 kohm and 20 fF at one code, and slow_edge does so only
+* for a rising (1) or a falling (2) DOUT. heavy_code draws heavy_current more from VDD at one
+* code, and sae_load is a resistor from SAE to VSS. header_leak lets the header conduct in
+* power-down, wake_glitch pulses DOUT high while VDDV is low, and unready_swaps inverts a read
+* taken with VDDV between 0.3 and 0.9 VDD.
 .param header_tau=0.2n header_leak=0 wake_glitch=0 unready_swaps=0
 .param slow_code=99 slow_edge=0 heavy_code=99 heavy_current=0 vdd_current=0 ao_current=0 sae_load=1e12
 
