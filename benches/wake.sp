@@ -165,11 +165,15 @@ while step < runs
     let dout_high = -1
     meas tran vddv_release find v(xdut.xcol{$column}.vddv) at=$&t_release
     meas tran dout_high max v(dout$column) from=$&t_release to=$&first_fire
+    if vddv_release = -1 or dout_high = -1
+      echo "error: VDDV or DOUT measure did not run"
+      quit 1
+    end
     if vddv_release < -0.05 or vddv_release > 0.05
       echo "VDDV of column $column is not low at release"
       let failures = failures + 1
     end
-    if dout_high < -0.5 or dout_high > 0.1 * ao_level
+    if dout_high > 0.1 * ao_level
       echo "DOUT$column rises to $&dout_high V before the first read after release at $&t_release s"
       let failures = failures + 1
     end

@@ -61,3 +61,23 @@ def test_split_out_of_reach_and_late_search_give_no_count(tmp_path):
     assert "the trial reads gave no word-line pulse" in run.log
     assert "the search did not lie between" in run.log
     assert run.errors() == []
+
+
+@pytest.mark.parametrize("column", [0, 7])
+def test_weak_column_sets_the_low_split(tmp_path, column):
+    def weak_cells(name, text):
+        if name != "macro.sp":
+            return text
+        text = text.replace(".ends bitcell", ".ends bitcell\n.subckt weakcell bl wl data vss\n"
+                            "xaccess bl wl mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42\n"
+                            "xdata mid data vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42\n"
+                            ".ends weakcell")
+        for pair in range(4 * column, 4 * column + 4):
+            text = re.sub(rf"(?m)^(xc[lr]{pair} .*) bitcell$", r"\1 weakcell", text)
+        return text
+    run = run_macro(tmp_path, edit=weak_cells)
+    strong = macro.SPLIT_MV * 8 / (7 + 4 / 6)
+    assert run.figures["split_low_mv"] == pytest.approx(strong * 4 / 6, abs=1.5)
+    assert run.figures["split_high_mv"] == pytest.approx(strong, abs=1.5)
+    assert "correct_reads" not in run.figures
+    assert "the split at SAE is not within 3 mV of 50 mV" in run.log

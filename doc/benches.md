@@ -51,7 +51,7 @@ The macro bench (`benches/macro.py` writes `benches/macro.sp`) runs the eight co
 | 1 | PD falls |
 | 2 | RST_N rises |
 | 3 | CAL_START rises, held by the logic until it can serve the request |
-| 62.6 | first SAE; PRE_B has been low since 0 |
+| 62.6 | first SAE, with PRE_B low since 0 |
 | 65 | CAL rises, the search starts at the earliest edge that the logic allows |
 | 140 | CAL falls |
 | 140, 145, 150 | trial reads, PRE_B and the word line toggle from 141.8 ns |
@@ -82,7 +82,7 @@ The searches and judgements are tested with the comparator stand-in (`tests/case
 | offset | trips of +23.4, −61.7 and ±79 mV within 0.08 mV | trips of ±85 and +79.99 mV, DOUT stuck low or high |
 | resolve | trips at the three codes within 0.05 mV; delays of 0.3 and 0.6 ns; a DOUT slowed by 0.21 ns at each code in turn, and on either edge, sets the figure | a trip beyond the range at one code, DOUT stuck low or high |
 | wake | header RCs of 0.6 and 1 ns give the expected worst wake within 19 ps; a slow column first or last adds its delay; a column that keeps its level is not timed; a first read inverted on every column does not move the figure | DOUT pulsing in the wake, VDDV charged before release, DOUT stuck, a header too slow for any release |
-| macro | 64 reads at 50 ± 1 mV | one column with SAE on VSS gives 0 correct reads; cells too weak for the split and a late calibration give no count |
+| macro | 64 reads at 50 ± 1 mV; one column with SAE on VSS gives 0 correct reads; weaker cells in the first or the last column set the lowest split | cells too weak for the split, one weak column, a late calibration |
 
 ## Planted fault
 
@@ -90,7 +90,7 @@ The searches and judgements are tested with the comparator stand-in (`tests/case
 
 | Bench | Result on the patched copy (tt, schematic, `signoff sim`) |
 |---|---|
-| energy | no figure: DOUT stays at 1.8 V, so reads 1 and 3 are wrong at every code; the energy would have read 150 fJ |
-| macro | 0 correct reads: every DOUT stays near 0 V, at a split of 49.97 to 50.30 mV |
+| energy | no figure, as DOUT stays at 1.8 V and reads 1 and 3 are wrong at every code (the energy would have read 150 fJ) |
+| macro | 0 correct reads, as every DOUT stays near 0 V (split 49.97 to 50.30 mV) |
 
-The energy row is not met yet, so signoff cannot count a catch on it until it is.
+The energy row is not met yet, so signoff cannot count a catch on it until it is. The macro's catch was also run through signoff's own fault check.
