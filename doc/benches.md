@@ -93,4 +93,4 @@ The searches and judgements are tested with the comparator stand-in (`tests/case
 | energy | no figure, as DOUT stays at 1.8 V and reads 1 and 3 are wrong at every code (the energy would have read 150 fJ) |
 | macro | 0 correct reads, as every DOUT stays near 0 V (split 49.97 to 50.30 mV) |
 
-The energy row is not met yet, so signoff cannot count a catch on it until it is. The macro's catch was also run through signoff's own fault check.
+The energy row is not met yet, so signoff cannot count a catch on it until it is. The macro's catch was also confirmed by signoff's own fault check, run alone (`signoff run --only faults` on a configuration that held the macro bench and this fault).
