@@ -1,4 +1,6 @@
 * energy: read energy of one column, four reads cycling SEL, precharge of its four pairs included, worst of codes -15, 0, +15
+* gate level of a stored 1 in the bitline cells, about 70 mV at SAE at tt
+.param cell_on = 0.845
 .include ../design/column.spice
 
 * supplies through 1 ohm
@@ -7,14 +9,15 @@ rsup vdd_s vdd 1
 vsao vao_s 0 {vdd_ao}
 rsao vao_s vdd_ao 1
 
-* bitline cell, a long access nfet and a data nfet: about 70 mV at SAE at tt
+* Bitline cell of two minimum nfets. The data nfet's gate level for a stored 1 sets the cell
+* current, so that no long channel dumps its charge on the bitline at the word-line edges.
 .subckt bitcell bl wl data vss
-xaccess bl wl mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xaccess bl wl mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xdata mid data vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends bitcell
 
 * four pairs, alternating data, every pair develops on each word line pulse
-vone one 0 {vdd}
+vone one 0 {cell_on}
 vzero zero 0 0
 xcl0 bl0 wl zero 0 bitcell
 xcr0 blb0 wl one 0 bitcell
@@ -125,8 +128,18 @@ foreach code -15 0 15
     echo "error: code $code energy measure did not run"
     let failures = failures + 1
   end
+  * split of the pair read in the first counted cycle, at SAE
+  let bl_sae = -1
+  let blb_sae = -1
+  meas tran bl_sae find v(bl1) at=7.6n
+  meas tran blb_sae find v(blb1) at=7.6n
+  let split_mv = 1000 * abs(bl_sae - blb_sae)
+  if bl_sae < 0 or blb_sae < 0 or split_mv < 55 or split_mv > 85
+    echo "error: code $code split at SAE of $&split_mv mV is not near 70 mV"
+    let failures = failures + 1
+  end
   let code_fj = (e_vdd + e_ao + e_in) / 4 * 1e15
-  echo "code $code read energy $&code_fj fJ"
+  echo "code $code read energy $&code_fj fJ, split at SAE $&split_mv mV"
   if code_fj > worst
     let worst = code_fj
     let vdd_fj = e_vdd / 4 * 1e15

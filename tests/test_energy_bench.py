@@ -7,7 +7,8 @@ READ_S = 5e-9
 
 
 def energy(tmp_path, params):
-    return stand_in.run("energy.sp", tmp_path, f"stub_step=1m {params}")
+    # level-1 bitline cells give about 70 mV at SAE with their gate at 0.7 V
+    return stand_in.run("energy.sp", tmp_path, f"stub_step=1m cell_on=0.7 {params}")
 
 
 @pytest.fixture(scope="module")
@@ -36,3 +37,10 @@ def test_wrong_reads_give_no_figure(tmp_path, params):
     assert "read_fj" not in run.figures
     assert "wrong read: code" in run.log
     assert run.errors() == []
+
+
+@pytest.mark.parametrize("level", ["0.6", "0.9"])
+def test_split_far_from_its_aim_gives_no_figure(tmp_path, level):
+    run = stand_in.run("energy.sp", tmp_path, f"stub_step=1m cell_on={level}")
+    assert "read_fj" not in run.figures
+    assert "is not near 70 mV" in run.log
