@@ -45,3 +45,8 @@ trim-steps:
 .PHONY: pair-mismatch
 pair-mismatch:
 	$(PYTHON) benches/pair_mismatch.py
+
+# Precharge energy with the latch firing and with SAE held low, at tt on the schematic
+.PHONY: kickback
+kickback:
+	$(PYTHON) benches/kickback.py
