@@ -8,13 +8,15 @@ PAIRS = 4 * COLUMNS
 READS = 64
 PERIOD = 5  # ns
 FIRST_FIRE = 62.6  # ns, one cycle before the logic can start its search
-READ_CYCLE = 33  # first cycle with PRE_B toggling, once CAL has fallen
+READ_CYCLE = 36  # first cycle with PRE_B toggling, once CAL has fallen; a multiple of 4 so that cycle n reads pair n mod 4
 TRIALS = 3  # reads that set the word-line pulse before the counted reads
 WIDTH = 0.5  # ns, word-line pulse of the first trial
 SPLIT_MV = 50
 SPLIT_TOLERANCE_MV = 3
 MAX_STEP = "100p"
 
+if READ_CYCLE % 4:
+    raise SystemExit("READ_CYCLE must be a multiple of 4, so that cycle n reads pair n mod 4")
 FIRST_READ = READ_CYCLE * PERIOD
 COUNTED = (READ_CYCLE + TRIALS) * PERIOD
 END = COUNTED + READS * PERIOD
