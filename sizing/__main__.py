@@ -5,38 +5,43 @@ import json
 import sys
 from pathlib import Path
 
-from . import kit
+from . import flow, kit
 from .budgets import BUDGETS
-from . import flow
 from .flow import MAX_ITERATIONS
 from .kit import KitError
+from .netlist import NetlistError
 from .solve import SizingError
 from .spice import SpiceError
 
-SUMMARY = ("offset_mv", "step_mv", "end_step_mv", "range_mv", "delay_ns", "energy_fj", "wake_ns",
-           "droop_mv", "leakage_na", "overdrive_v", "reset_ns")
+SUMMARY = ("offset_mv", "step_mv", "range_mv", "delay_ns", "small_ns", "reset_ns", "energy_fj", "dip_mv",
+           "wake_ns", "leakage_na", "overdrive_v")
 
 
 def rounded(values, digits=4):
-    return {key: float(f"{value:.{digits}g}") for key, value in values.items()}
+    return {key: float(f"{value:.{digits}g}") for key, value in values.items()
+            if isinstance(value, (int, float)) and not isinstance(value, bool)}
 
 
-def document(result, corner, command, targets, calibration):
+def document(result, corner, command, targets):
     sizes = result["sizes"]
     data = {"generated": f"by `{command}`; do not edit, rerun the flow"}
     data.update(sizes.blocks())
+    data["short_l"] = sizes.short_l
     data["corner"] = corner
     data["iterations"] = result["iterations"]
     data["predicted"] = {
-        "source": "model: first-order equations with coefficients fitted to ngspice at each condition",
+        "source": "model: the first-order equations with the coefficients and deck factors of the "
+                  "iteration before, at these sizes",
         "conditions": {name: rounded(figures) for name, figures in result["predicted"].items()},
     }
     data["checked"] = {
-        "source": "the flow's own core and header decks in ngspice (transistors, estimated loads)",
-        "conditions": {name: rounded(figures) for name, figures in result["checked"].items()},
+        "source": "schematic: the flow's decks of the block files in design/ with these sizes",
+        "conditions": {name: rounded(figures) for name, figures in {**result["deck"], **result["extra"]}.items()},
+        "budgets": rounded(result["checked"]["column"]),
     }
     data["internal_targets"] = rounded(targets)
-    data["calibration"] = {name: rounded(factors) for name, factors in calibration.items()}
+    data["coefficients"] = {name: rounded(values) for name, values in result["coefficients"].items()}
+    data["calibration"] = {name: rounded(factors) for name, factors in result["calibration"].items()}
     data["run"] = {"wall_s": round(result["wall_s"], 1), "cpu_s": round(result["cpu_s"], 1)}
     return data
 
@@ -65,18 +70,18 @@ def main(argv=None):
                        max_iterations=args.max_iterations)
     try:
         result = sizing.run()
-    except (SizingError, SpiceError, KitError) as error:
+    except (SizingError, SpiceError, KitError, NetlistError) as error:
         print(f"sizing failed after {sizing.decks_run} ngspice runs: {error}", file=sys.stderr)
         return 1
 
-    data = document(result, args.corner, command, sizing.targets, sizing.calibration)
+    data = document(result, args.corner, command, sizing.targets)
     out = Path(args.out)
     out.write_text(json.dumps(data, indent=1) + "\n")
     print(f"wrote {out} after {result['iterations']} iterations, {result['wall_s']:.0f} s wall, "
           f"{result['cpu_s']:.0f} s CPU, {sizing.decks_run} ngspice runs")
     for name in ("ss_m40", "tt_25", "ff_105"):
         figures = result["predicted"][name]
-        print(f"  {name}: " + ", ".join(f"{key} {figures[key]:.3g}" for key in SUMMARY))
+        print(f"  {name}: " + ", ".join(f"{key} {figures[key]:.3g}" for key in SUMMARY if key in figures))
     return 0
 
 

@@ -1,66 +1,74 @@
-"""Design budgets and the load estimates that the equations assume."""
+"""Design budgets, and the operating assumptions of the equations and decks."""
+
+# The logic samples DOUT at the CLK edge 2.4 ns after SAE. Its DOUT path at the slow corner
+# (OpenSTA on the routed trim_sar, `make flow`) takes 0.41 ns through the input buffer and
+# 0.35 ns of setup, with 0.2 ns of clock uncertainty and the capture clock 0.10 ns early.
+SAMPLE_AFTER_SAE_NS = 2.4
+LOGIC_INPUT_NS = 0.41
+LOGIC_SETUP_NS = 0.35
+CLOCK_MARGIN_NS = 0.30
 
 BUDGETS = {
-    # untrimmed offset sigma at tt, mV
-    "offset_mv": 7.7,
-    "offset_pair_mv": 6.0,
-    "offset_cn_mv": 3.5,
-    "offset_cp_mv": 2.5,
+    # untrimmed offset sigma at tt, mV, of which offset_rest_mv is left to the unsized devices
+    "offset_mv": 8.5,
     "offset_rest_mv": 2.0,
 
-    # trim step of one code, mV
-    "step_tt_mv": 3.0,
-    "step_tt_tolerance_mv": 0.2,
-    "step_min_mv": 2.5,
-    "step_max_mv": 3.5,
+    # trim at 25 C: the largest step at every process and supply corner, and code 15 in sigmas
+    # of the untrimmed offset at the slowest corner
+    "step_mv": 5.0,
+    "range_sigma": 4.5,
 
-    # resolve delay at ss, -40 C, 1.62 V, ns
-    "delay_ns": 0.80,
+    # with the 25 C code at -40 and 105 C: half a step plus the search error, plus the drift of
+    # the trim over the full code range, plus the offset's own drift, mV
+    "drift_mv": 6.0,
+    "search_error_mv": 1.0,
 
-    # SAE is low for 2.8 ns of each cycle; the latch nodes must be back within 2 % of VDDV in the
-    # first 1.0 ns of it, so that a late SAE edge still finds them reset.
+    # SAE to DOUT at a 50 mV split, schematic, ss at 1.62 V, -40 and 105 C, ns
+    "delay_ns": 0.90,
+
+    # a 0.1 mV split about the trip point moves DOUT before the logic samples it, ss, -40 C, ns
+    "decision_ns": SAMPLE_AFTER_SAE_NS - LOGIC_INPUT_NS - LOGIC_SETUP_NS - CLOCK_MARGIN_NS,
+
+    # SAE is low for 2.8 ns of each cycle; X, Y, TP, TQ and the tail must have settled within
+    # 2 % in the first 1.0 ns of it, so that a late SAE edge still finds them reset.
     "reset_ns": 1.0,
 
-    # energy per read at tt, fJ
-    "energy_fj": 150.0,
-    "sae_energy_fj": 45.0,
+    # read energy of the column at tt, worst of codes 0 and +-15, schematic, fJ
+    "energy_fj": 360.0,
+    # The energy row counts a code only when its reads at a 50 mV split are correct, so code 15
+    # must move the trip less than that, with a step to spare, mV.
+    "far_code_mv": 45.0,
 
-    # power gate
-    "wake_ns": 1.5,
-    "wake_settle": 0.02,
+    # VDDV within 2 % by the end of the first precharge after PD falls, ss at both ends, ns
+    "wake_ns": 1.8,
+    # VDDV below VDD at the average read current, and its dip while sensing and in the reset, mV
     "droop_mv": 40.0,
+    "dip_mv": 40.0,
+    # header and level shifter of one column in power-down, ff, 1.98 V, 105 C, nA
     "leakage_na": 50.0,
 
-    # DC targets
+    # input pair overdrive at the start of integration, at the chosen corner, V
     "overdrive_min_v": 0.15,
     "overdrive_max_v": 0.20,
-    "pfet_overdrive_min_v": 0.10,
 }
 
 # Operating assumptions
 SPLIT_V = 0.050
-READ_ENERGY_FJ = 400.0
+SMALL_SPLIT_V = 1e-4
+READ_ENERGY_FJ = 400.0       # the specification's limit, for the droop's average current
 READ_PERIOD_NS = 5.0
 TRIM_CODES = 15
-ELEMENTS_PER_STEP = 2        # a step is two xunit elements, so xhalf is exactly one element
+BITLINE_FF = 60
+SOURCE_OHM = {"bitline": "2k", "control": "1k", "word_line": "100"}
 
-# The level shifter is sized by hand in power_gate, so the header keeps what is left.
-SHIFTER_LEAKAGE_NA = 10.0
-
-# Estimated loads, fF
+# Estimated loads of the flow's own equations, fF
 LOADS = {
-    "x_gate": 2.0,           # set-reset latch input on X and on Y
     "x_wire": 1.0,
-    "tp_wire": 3.5,          # latch side and trim array side of TP and TQ
+    "tp_wire": 2.0,          # 1 fF in sa_latch and 1 fF in trim_array
     "tail_wire": 1.0,
-    "saei_wire": 3.0,
-    "vddv_other": 60.0,      # precharge, mux, buffers and n-wells on VDDV outside the latch core
+    "saei_wire": 2.0,
+    "vddv_wire": 15.0,       # column strap and power_gate wire estimates
 }
-
-# Stages outside the core, as fanout-of-4 inverter delays
-SAE_STAGES = 2
-OUTPUT_STAGES = 3
-BUFFER_INPUT = (0.42, 0.84)  # nfet and pfet width of the first SAE inverter, L = 0.15
 
 # Share of the tail current that flows through the restoring pfet while the latch regenerates.
 CROWBAR_SHARE = 0.5

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, fields, replace
 
-from . import kit
+from . import kit, netlist
 from .budgets import DECAP_WIDTH, RESET_L
 
 # name: (lower, upper) in um
@@ -16,8 +16,7 @@ BOUNDS = {
     "cp_w": (kit.MIN_W, 20.0),
     "cp_l": (kit.MIN_L, 1.0),
     "reset_w": (kit.MIN_W, 10.0),
-    "element_w": (kit.MIN_W, 2.0),
-    "element_l": (kit.MIN_L, 1.0),
+    "unit_l": (kit.MIN_L, 0.6),
     "header_w": (kit.MIN_W, 400.0),
     "header_l": (kit.MIN_L, 1.0),
     "decap_l": (2.0, 400.0),
@@ -35,29 +34,29 @@ class Sizes:
     cp_w: float
     cp_l: float
     reset_w: float
-    element_w: float
-    element_l: float
+    unit_l: float
     header_w: float
     header_l: float
     decap_l: float
-    stacked: bool = False
+    short_l: float = 0.034   # um, fitted, not sized
 
     @classmethod
     def names(cls):
-        return [item.name for item in fields(cls) if item.name != "stacked"]
+        return [item.name for item in fields(cls) if item.name != "short_l"]
 
     def vector(self):
         return [getattr(self, name) for name in self.names()]
 
     @classmethod
-    def from_vector(cls, values, stacked):
-        return cls(*[float(v) for v in values], stacked=stacked)
+    def from_vector(cls, values, short_l=0.034):
+        return cls(*[float(v) for v in values], short_l=short_l)
 
     def rounded(self):
         values = {}
         for name in self.names():
             low, high = BOUNDS[name]
-            values[name] = min(max(kit.on_grid(getattr(self, name)), low), high)
+            snap = netlist.weight_grid if name == "unit_l" else kit.on_grid
+            values[name] = min(max(snap(getattr(self, name)), low), high)
         return replace(self, **values)
 
     def with_values(self, **values):
@@ -65,16 +64,19 @@ class Sizes:
 
     def moved_from(self, other):
         """Largest change of any size, relative to the size; one grid step counts as none."""
-        if other is None or other.stacked != self.stacked:
+        if other is None:
             return float("inf")
         return max(0.0 if abs(a - b) < 1.5 * kit.GRID else abs(a - b) / b
                    for a, b in zip(self.vector(), other.vector()))
 
-    def gate_area(self, elements):
-        header = self.header_w * self.header_l * (2 if self.stacked else 1)
+    def trim_devices(self):
+        return netlist.trim_devices(self.unit_l, self.short_l)
+
+    def gate_area(self):
+        header = self.header_w * self.header_l
+        weights = sum(size["w"] * size["l"] for size in self.trim_devices().values())
         return (2 * self.in_w * self.in_l + self.tail_w * self.tail_l + 2 * self.cn_w * self.cn_l
-                + 2 * self.cp_w * self.cp_l + 4 * self.reset_w * RESET_L
-                + elements * self.element_w * self.element_l + header)
+                + 2 * self.cp_w * self.cp_l + 4 * self.reset_w * RESET_L + weights + header)
 
     def blocks(self):
         def device(width, length):
@@ -91,17 +93,14 @@ class Sizes:
         }
         for name in ("xrx", "xry", "xrp", "xrq"):
             latch[name] = device(self.reset_w, RESET_L)
-        trim = {"xunit": device(self.element_w, self.element_l), "xhalf": device(self.element_w, self.element_l)}
-        if self.stacked:
-            gate = {"xhdr_a": device(self.header_w, self.header_l), "xhdr_b": device(self.header_w, self.header_l)}
-        else:
-            gate = {"xhdr": device(self.header_w, self.header_l)}
+        trim = self.trim_devices()
+        gate = {"xhdr": device(self.header_w, self.header_l)}
         gate["xdecap"] = {"w": kit.on_grid(DECAP_WIDTH), "l": kit.on_grid(self.decap_l)}
         return {"sa_latch": latch, "trim_array": trim, "power_gate": gate}
 
     def to_json(self):
         data = {name: getattr(self, name) for name in self.names()}
-        data["stacked"] = self.stacked
+        data["short_l"] = self.short_l
         return data
 
     @classmethod
@@ -109,5 +108,6 @@ class Sizes:
         return cls(**data)
 
 
-START = Sizes(in_w=4.0, in_l=0.3, tail_w=2.0, tail_l=0.5, cn_w=2.0, cn_l=0.3, cp_w=0.42, cp_l=0.15,
-              reset_w=0.84, element_w=0.42, element_l=0.15, header_w=40.0, header_l=0.2, decap_l=40.0)
+# The hand sizes of the block files at the start of this flow
+START = Sizes(in_w=6.0, in_l=0.3, tail_w=1.0, tail_l=0.35, cn_w=2.0, cn_l=0.25, cp_w=1.0, cp_l=0.2,
+              reset_w=0.42, unit_l=0.15, header_w=80.0, header_l=0.3, decap_l=55.0)

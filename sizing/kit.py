@@ -45,15 +45,19 @@ TEMPERATURE_ENDS = (-40.0, 105.0)
 class Condition:
     corner: Corner
     temp: float
+    supply: float = None     # V, the corner's own when None
 
     @property
     def vdd(self):
-        return self.corner.vdd
+        return self.corner.vdd if self.supply is None else self.supply
 
     @property
     def name(self):
         temp = int(round(self.temp))
-        return f"{self.corner.name}_{'m' if temp < 0 else ''}{abs(temp)}"
+        name = f"{self.corner.name}_{'m' if temp < 0 else ''}{abs(temp)}"
+        if self.supply is not None and abs(self.supply - self.corner.vdd) > 1e-9:
+            name += f"_{self.supply:.2f}v".replace(".", "p")
+        return name
 
 
 def nominal(corner_name):
@@ -203,10 +207,13 @@ def on_grid(value):
     return round(round(value / GRID) * GRID, 2)
 
 
-def junction(width):
+def junction(width, unit=""):
+    """ad, as, pd and ps for a contacted diffusion; unit "p" gives plain SPICE units (um^2 as p, um as u)."""
     area = DIFFUSION * width
     perimeter = 2 * (width + DIFFUSION)
-    return f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}"
+    area_unit, length_unit = ("p", "u") if unit == "p" else ("", "")
+    return (f"ad={area:.4g}{area_unit} as={area:.4g}{area_unit} "
+            f"pd={perimeter:.4g}{length_unit} ps={perimeter:.4g}{length_unit}")
 
 
 def fet(name, drain, gate, source, bulk, kind, width, length):

@@ -30,6 +30,7 @@ class Deck:
     control: list                    # .control lines after set num_threads=1
     keys: list                       # every value the control part echoes
     tables: dict = field(default_factory=dict)   # wrdata file -> column count
+    may_fail: list = field(default_factory=list) # measures whose failure the deck handles itself
 
     def text(self):
         lines = [f"* {self.name}", self.body, ".control", "set num_threads=1"]
@@ -44,10 +45,17 @@ def echo(key, expression):
     return [f"let {variable} = {expression}", f'echo "{MARK} {key}" $&{variable}']
 
 
-def parse_log(text, keys, source="log"):
+_MEASURE_FAILED = re.compile(r"^\s*(?:meas\S*\s+\S+\s+(\S+)\s.*\bfailed!?|error:\s+measure\s+(\S+)\s.*)\s*$", re.I)
+
+
+def parse_log(text, keys, source="log", may_fail=()):
     if text is None:
         raise SpiceError(f"{source}: no ngspice log")
+    allowed = {name.lower() for name in may_fail}
     for line in text.splitlines():
+        failed = _MEASURE_FAILED.match(line)
+        if failed and (failed[1] or failed[2]).lower() in allowed:
+            continue
         if _TROUBLE.search(line):
             raise SpiceError(f"{source}: ngspice reported trouble: {line.strip()}")
     values = {}
@@ -121,7 +129,7 @@ def run_one(deck, folder):
     log_path.write_text(log)
     if result.returncode != 0:
         raise SpiceError(f"{log_path}: ngspice exited with {result.returncode}")
-    values = parse_log(log, deck.keys, source=str(log_path))
+    values = parse_log(log, deck.keys, source=str(log_path), may_fail=deck.may_fail)
     tables = {name: read_table(folder / name, columns) for name, columns in deck.tables.items()}
     return values, tables
 

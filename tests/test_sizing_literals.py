@@ -35,16 +35,18 @@ def matches(instance, key):
     return instance == key or instance.startswith(key + "_")
 
 
-# Listed miss: sa_latch and power_gate keep their hand-verified sizes until the sizing flow's
-# equations cover the input pair's kickback onto the bitlines and the column's precharge energy.
-# strict=True makes the test fail once the files hold sizes.json, so the mark must then go.
-NOT_ADOPTED = {"sa_latch", "power_gate"}
+# Listed miss: `make size CORNER=ss` stops on budgets that conflict (energy against the reset,
+# the drift, the trim range and the decision time), so it writes no sizes.json and the block
+# files keep their hand sizes. strict=True makes the test fail once a converged run has written
+# sizes.json and the files carry it, so the mark must then go.
+NOT_ADOPTED = {"sa_latch", "trim_array", "power_gate"}
 
 
 @pytest.mark.parametrize("block", [pytest.param(block, marks=pytest.mark.xfail(
-    strict=True, reason="hand-verified sizes kept; see signoff/pending, sizes_adopted")) if block in NOT_ADOPTED
-    else block for block in BLOCKS])
+    strict=True, reason="no converged sizing run; see doc/failures/sizing-budget-conflict.md"))
+    if block in NOT_ADOPTED else block for block in BLOCKS])
 def test_block_holds_sizes(block):
+    assert SIZES.is_file(), f"{SIZES} is missing: no sizing run has converged"
     sizes = json.loads(SIZES.read_text())
     path = ROOT / "design" / f"{block}.spice"
     assert path.is_file(), f"{path} is missing"
