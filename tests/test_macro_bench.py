@@ -55,7 +55,7 @@ def test_split_out_of_reach_and_late_search_give_no_count(tmp_path):
         if name != "macro.sp":
             return text
         text = text.replace("w=0.42 l=4 ", "w=0.42 l=25 ")
-        return text.replace("pwl(0 0 3n 0 3.05n {vdd_ao})", "pwl(0 0 70n 0 70.05n {vdd_ao})")
+        return text.replace("pwl(0 0 3n 0 3.05n {vdd_ao})", "pwl(0 0 90n 0 90.05n {vdd_ao})")
     run = run_macro(tmp_path, edit=weak_cells_late_request)
     assert "correct_reads" not in run.figures
     assert "the trial reads gave no word-line pulse" in run.log
