@@ -28,9 +28,6 @@ GRID = 0.005
 STRAP = 0.2                 # met1 straps at the cell's edges join the rails of each supply
 
 
-TEST_LABELS = False
-
-
 class LayoutError(Exception):
     pass
 
@@ -93,16 +90,18 @@ class Canvas:
             self.box(layer, x - CUT / 2, start + index * pitch, x + CUT / 2, start + index * pitch + CUT)
         return start, start + span
 
-    def mcon(self, x, y):
-        """li to met1"""
+    def mcon(self, x, y, flat=False):
+        """li to met1; a flat pad fits inside a horizontal bar"""
         self.square("mcon", x, y)
-        self.box("m1", x - 0.115, y - 0.145, x + 0.115, y + 0.145)
+        wide, tall = (0.145, 0.115) if flat else (0.115, 0.145)
+        self.box("m1", x - wide, y - tall, x + wide, y + tall)
 
-    def via(self, x, y):
+    def via(self, x, y, flat=False):
         """met1 to met2"""
         self.square("via", x, y, 0.15)
-        self.box("m1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-        self.box("m2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+        wide, tall = (0.16, 0.13) if flat else (0.13, 0.16)
+        self.box("m1", x - wide, y - tall, x + wide, y + tall)
+        self.box("m2", x - wide, y - tall, x + wide, y + tall)
 
     def wire(self, layer, x1, y1, x2, y2, width, end=None):
         """A straight wire of the given width between two points on one axis; `end` is how far
@@ -286,7 +285,7 @@ class Row:
 # trim_array
 
 TRIM_LEFT, TRIM_INVERTER, TRIM_RIGHT = 0.2, 1.96, 3.11     # gate origins in each logic row
-SPINE = 1.70                                               # TP gate line; TQ mirrors it
+SPINE = 1.70                                               # TP gate line at most; TQ mirrors it
 TRIM_LINES = 0.49                                          # first met2 line of the drive nets
 M2_PITCH = 0.34
 
@@ -389,8 +388,10 @@ def trim_array(layout):
         if nets[1] in weights:
             weights[nets[1]].append((name, nets[0], width, length))
     base = ground + TAP_HALF + DIFF_SPACE + 0.4
+    longest = max(length for nets, width, length in parts.values() if nets[1] in weights)
+    left_spine = snap(min(SPINE, PITCH / 2 - DIFF_SPACE / 2 - SD - longest / 2))
     for gate, side in (("TP", "p"), ("TQ", "q")):
-        spine = SPINE if gate == "TP" else PITCH - SPINE
+        spine = left_spine if gate == "TP" else PITCH - left_spine
         y = base
         # bits in order, the half unit last, at the same heights on both sides
         for name, net, width, length in sorted(weights[gate], key=lambda item: (item[1] == "calb", item[0])):
@@ -406,7 +407,12 @@ def trim_array(layout):
             c.via(line[drive], level)
             c.wire("m2", line[drive], level, line[drive], ground, 0.14)
             y += width + DIFF_SPACE
-        c.box("nsdm", spine - 0.9, base - 0.125, spine + 0.9, y - DIFF_SPACE + 0.125)
+        # the two implants merge at the axis once they would come nearer than their spacing
+        reach = max(0.9, longest / 2 + SD + 0.125)
+        to_axis = abs(PITCH / 2 - spine)
+        inner = to_axis if to_axis - reach < 0.19 else reach
+        c.box("nsdm", spine - (reach if gate == "TP" else inner), base - 0.125,
+              spine + (inner if gate == "TP" else reach), y - DIFF_SPACE + 0.125)
         # one gate line through every weight, contacted above the last
         c.box("poly", spine - 0.075, base - ENDCAP, spine + 0.075, y + 0.45)
         c.poly_pad(spine, y + 0.45)
@@ -420,9 +426,60 @@ def trim_array(layout):
 
 # sa_latch
 
+MIN_FINGER = 0.42
+FINGER = 1.0                # tallest finger before a device is split into rows
+PAIR_FINGER = 3.0           # the same for the input pair
+PAD_CLEAR = 0.4             # poly pad centre to a diffusion whose region may sit above it
+SIDE = 0.4                  # TP's met2 line beside the cross nfets; TQ's mirrors it
+
+
+def rows_for(widths, most):
+    """Rows that keep every finger within `most` without taking one under MIN_FINGER."""
+    count = max(1, math.ceil(max(widths) / most - 1e-6))
+    while count > 1 and min(widths) / count < MIN_FINGER - 1e-6:
+        count -= 1
+    return count
+
+
+def strip_length(items):
+    """The length that strip() gives items whose gates all carry their widths."""
+    widths = [item[2] for item in items if isinstance(item, tuple)]
+    total, index = 0.0, 0
+    for item in items:
+        if isinstance(item, tuple):
+            total += item[0]
+            index += 1
+            continue
+        near = widths[max(index - 1, 0):index + 1]
+        height = max(near)
+        total += SD + STEP * sum(1 for value in near if value < height)
+    return total
+
+
+def stack(c, x0, y0, items, rows, implant=None):
+    """strip() repeated in rows upward from y0, each gate's width shared among the rows; the
+    rows' regions are joined on li and their gates on poly. Returns regions, gates, end, top."""
+    split = [(item[0], item[1], snap(item[2] / rows)) if isinstance(item, tuple) else item for item in items]
+    gates_only = [item for item in split if isinstance(item, tuple)]
+    height = max(item[2] for item in gates_only)
+    pitch = height + DIFF_SPACE
+    for row in range(rows):
+        regions, gates, end = strip(c, x0, y0 + row * pitch, height, split)
+    top = y0 + (rows - 1) * pitch + height
+    if rows > 1:
+        for x in regions:
+            c.box("li", x - 0.085, y0 + 0.1, x + 0.085, top - 0.1)
+        for x, item in zip(gates, gates_only):
+            c.box("poly", x - item[0] / 2, y0, x + item[0] / 2, top)
+    if implant:
+        c.box(implant, x0 - 0.125, y0 - 0.125, end + 0.125, top + 0.125)
+    return regions, gates, end, top
+
+
 def sa_latch(layout):
     parts = devices("sa_latch")
     c = Canvas(layout, "sa_latch")
+    middle = PITCH / 2
 
     def w(name):
         return parts[name][1]
@@ -430,286 +487,308 @@ def sa_latch(layout):
     def l(name):
         return parts[name][2]
 
-    # set, reset and power-down clear: one nfet strip on a VSS rail at the bottom edge
-    items = ["a", (l("xsetn"), "xd"), "VSS", (l("xrstn"), "yd"), "b"]
-    strip_low = TAP_HALF + DIFF_SPACE
-    strip_top = strip_low + w("xsetn")
-    clear_x = 0.5
-    rs, gs, clear_end = strip(c, clear_x, strip_low, w("xsetn"), items, "nsdm")
-    clear_rs, clear_gs, _ = strip(c, clear_end + DIFF_SPACE, strip_low, w("xpdn"), ["b", (l("xpdn"), "PD"), "VSS"], "nsdm")
-    c.box("nsdm", clear_x, strip_low - 0.125, clear_end + DIFF_SPACE, strip_top + 0.125)
-    rs, gs = rs + clear_rs, gs + clear_gs
-    pad_level = strip_top + 0.36
-    clear_pads = [gs[0] - 0.15, gs[1] + 0.1, gs[2] + 0.15]
-    for xg, px in zip(gs, clear_pads):
-        c.box("poly", xg - 0.075, strip_top, xg + 0.075, pad_level)
-        c.box("poly", min(xg - 0.075, px - 0.135), pad_level - 0.165, max(xg + 0.075, px + 0.135), pad_level + 0.165)
-        c.poly_pad(px, pad_level)
-    c.box("npc", clear_pads[0] - 0.185, pad_level - 0.185, clear_pads[2] + 0.185, pad_level + 0.185)
-    for index in (1, 4):
-        c.box("li", rs[index] - 0.085, 0, rs[index] + 0.085, strip_low + 0.3)
-    c.box("tap", 0, -TAP_HALF, PITCH, TAP_HALF)
-    c.box("psdm", -0.125, -TAP_HALF - 0.125, PITCH + 0.125, TAP_HALF + 0.125)
-    c.box("li", 0, -0.17, PITCH, 0.17)
-    c.box("m1", 0, -0.24, PITCH - STRAP - 0.14, 0.24)
-    x = 0.12
-    while x + CUT + 0.12 <= PITCH:
-        c.box("licon", x, -0.085, x + CUT, 0.085)
-        if x + CUT + 0.06 <= PITCH - STRAP - 0.14:
-            c.box("mcon", x, -0.085, x + CUT, 0.085)
-        x += 0.36
+    def half(name):
+        if w(name) < 2 * MIN_FINGER - 1e-6:
+            raise LayoutError(f"{name} is {w(name)} um wide, too narrow for two fingers of {MIN_FINGER} um")
+        return w(name) / 2
 
-    # output latch and DOUT driver on VDD_AO, flipped so that VDD_AO faces the clear strip
-    out = Row(c, 0.0, max(w("xdn"), w("xlan")), max(w("xdp"), w("xlap")), flip=True)
-    supply = pad_level + 0.55
-    out.y0 = supply + out.rail
-    # core supply row above it, sharing its VSS rail
-    buffers = Row(c, out.y0, max(w("xsb2n"), w("xixn")), max(w("xsb2p"), w("xixp")))
+    def fits(what, left, margin):
+        """a row centred on the axis must leave `margin` to the cell's edges"""
+        if left < margin - 1e-6:
+            raise LayoutError(f"the {what} is {PITCH - 2 * left:.2f} um wide and leaves less than {margin} um "
+                              f"to the edges of the {PITCH} um column")
 
-    x = 0.4
-    keep_a = out.inverter(x, w("xlan"), w("xlap"), l("xlan"), l("xlap"), level="b")
-    keep_b = out.inverter(keep_a["end"] + DIFF_SPACE, w("xlbn"), w("xlbp"), l("xlbn"), l("xlbp"), level="a")
-    driver = out.inverter(keep_b["end"] + DIFF_SPACE, w("xdn"), w("xdp"), l("xdn"), l("xdp"), level="a")
+    def gate_pad(xg, length, edge, level, px):
+        """poly from a gate's end at `edge` to a contacted pad at (px, level)"""
+        c.box("poly", xg - length / 2, edge, xg + length / 2, level)
+        c.box("poly", min(xg - length / 2, px - 0.135), level - 0.165, max(xg + length / 2, px + 0.135), level + 0.165)
+        c.poly_pad(px, level)
+
+    def bar(xs, y):
+        c.wire("m1", min(xs), y, max(xs), y, 0.26, end=0.16)
+
+    placed = {}
+
+    def riser(x, y1, y2):
+        """li from a region at y1 to a contact at y2; one too near a contact on the same level
+        is joined to it on li instead"""
+        c.box("li", x - 0.085, min(y1, y2) - 0.085, x + 0.085, max(y1, y2) + 0.085)
+        level = placed.setdefault(round(y2, 3), [])
+        near = [value for value in level if abs(value - x) < 0.36]
+        if near:
+            c.box("li", min(x, near[0]) - 0.085, y2 - 0.085, max(x, near[0]) + 0.085, y2 + 0.085)
+            return
+        c.mcon(x, y2, flat=True)
+        level.append(x)
+
+    # output latch and DOUT driver on VDD_AO, flipped so that VDD_AO is the bottom edge
+    out = Row(c, 0.0, max(w("xdn"), w("xlan"), w("xlbn")), max(w("xdp"), w("xlap"), w("xlbp")), flip=True)
+    out.y0 = out.rail
+    keep_b = out.inverter(0.6, w("xlbn"), w("xlbp"), l("xlbn"), l("xlbp"), level="a", mirror=True)
+    keep_a = out.inverter(keep_b["end"] + DIFF_SPACE, w("xlan"), w("xlap"), l("xlan"), l("xlap"), level="b")
+    driver = out.inverter(keep_a["end"] + DIFF_SPACE, w("xdn"), w("xdp"), l("xdn"), l("xdp"), level="a")
     out.rails("VDD_AO")
-
-    # a and b on met1 across the row, and on met2 down to the clear strip
     level_a, level_b = out.y(out.pad_a), out.y(out.pad_b)
-    middle = strip_low + w("xsetn") / 2
-    line = {"a": rs[0], "xd": rs[0] + 0.355, "yd": rs[0] + 1.055, "b": rs[3]}
-    a_pins = [keep_a["y"], keep_b["a"][0], driver["a"][0]]
-    for x in a_pins:
-        c.mcon(x, level_a)
-    c.wire("m1", min(a_pins + [line["a"]]), level_a, max(a_pins + [line["a"]]), level_a, 0.32, end=0.115)
-    b_pins = [keep_a["a"][0], keep_b["y"]]
-    for x in b_pins:
-        c.mcon(x, level_b)
-    c.wire("m1", min(b_pins + [line["b"]]), level_b, max(b_pins + [line["b"]]), level_b, 0.32, end=0.115)
-    for index in (0, 2, 3):
-        c.mcon(rs[index], middle)
-    c.wire("m1", rs[2], middle, line["b"], middle, 0.32, end=0.115)
-    for net, level in (("a", level_a), ("b", level_b)):
-        c.via(line[net], middle)
-        c.via(line[net], level)
-        c.wire("m2", line[net], middle, line[net], level, 0.14)
     dout_y = out.y(out.n_low + 0.3)
-    c.mcon(driver["y"], dout_y)
-    c.box("m1", driver["y"] - 0.115, dout_y - 0.145, driver["y"] + 0.115, dout_y + 0.3)
+    c.mcon(driver["y"], dout_y, flat=True)
+    c.box("m1", driver["y"] - 0.115, dout_y - 0.3, driver["y"] + 0.115, dout_y + 0.145)
     c.label("m1_label", driver["y"], dout_y, "DOUT")
-    c.mcon(clear_pads[2], pad_level)
-    c.box("m1", clear_pads[2] - 0.115, pad_level - 0.145, clear_pads[2] + 0.3, pad_level + 0.145)
-    c.label("m1_label", clear_pads[2], pad_level, "PD")
-    for net, px in (("xd", clear_pads[0]), ("yd", clear_pads[1])):
-        c.mcon(px, pad_level)
-        c.wire("m1", px, pad_level, line[net], pad_level, 0.32, end=0.13)
-        c.via(line[net], pad_level)
 
-    # SAE buffer and the detectors on VDDV
-    x_detector, y_detector = 0.3, 1.3
-    detect_x = buffers.inverter(x_detector, w("xixn"), w("xixp"), l("xixn"), l("xixp"))
-    detect_y = buffers.inverter(y_detector, w("xiyn"), w("xiyp"), l("xiyn"), l("xiyp"), mirror=True)
-    first = buffers.inverter(2.3, w("xsb1n"), w("xsb1p"), l("xsb1n"), l("xsb1p"))
-    second = buffers.inverter(3.3, w("xsb2n"), w("xsb2p"), l("xsb2n"), l("xsb2p"), level="a")
+    # set, reset and power-down clear on one strip above the latch's VSS rail
+    low = out.y0 + TAP_HALF + DIFF_SPACE
+    items = ["VSS", (l("xpdn"), "PD", w("xpdn")), "b", (l("xrstn"), "yd", w("xrstn")), "VSS",
+             (l("xsetn"), "xd", w("xsetn")), "a"]
+    x0 = middle - strip_length(items[:4]) - SD / 2
+    rs, gs, _, high = stack(c, x0, low, items, 1, "nsdm")
+    pad_level = high + PAD_CLEAR
+    clear_pads = [gs[0] - 0.1, gs[1], gs[2] + 0.1]
+    for xg, item, px in zip(gs, [item for item in items if isinstance(item, tuple)], clear_pads):
+        gate_pad(xg, item[0], high, pad_level, px)
+        c.mcon(px, pad_level, flat=True)
+    c.box("npc", clear_pads[0] - 0.185, pad_level - 0.185, clear_pads[2] + 0.185, pad_level + 0.185)
+    for index in (0, 2):
+        c.box("li", rs[index] - 0.085, out.y0, rs[index] + 0.085, low + 0.3)
+    c.box("m1", clear_pads[0] - 0.3, pad_level - 0.145, clear_pads[0] + 0.115, pad_level + 0.145)
+    c.label("m1_label", clear_pads[0], pad_level, "PD")
+
+    # a and b from the clear strip down to the latch, on met2 across the VSS rail
+    a_pins = [keep_a["y"], keep_b["a"][0], driver["a"][0], rs[3]]
+    b_pins = [keep_b["y"], keep_a["a"][0], rs[1]]
+    for x in a_pins[:3]:
+        c.mcon(x, level_a, flat=True)
+    for x in b_pins[:2]:
+        c.mcon(x, level_b, flat=True)
+    bar(a_pins, level_a)
+    bar(b_pins, level_b)
+    drop = low + 0.25
+    for x, level in ((rs[3], level_a), (rs[1], level_b)):
+        c.mcon(x, drop, flat=True)
+        c.via(x, drop, flat=True)
+        c.via(x, level, flat=True)
+        c.wire("m2", x, level, x, drop, 0.14)
+
+    # detectors at the axis, SAE buffer at the edges, on VDDV
+    buffers = Row(c, 0.0, max(w("xsb1n"), w("xsb2n"), w("xixn"), w("xiyn")),
+                  max(w("xsb1p"), w("xsb2p"), w("xixp"), w("xiyp")))
+    buffers.y0 = pad_level + 0.55
+    wide_y = max(l("xiyn"), l("xiyp"))
+    detect_y = buffers.inverter(middle - DIFF_SPACE / 2 - 2 * SD - wide_y, w("xiyn"), w("xiyp"), l("xiyn"), l("xiyp"),
+                                mirror=True)
+    detect_x = buffers.inverter(middle + DIFF_SPACE / 2, w("xixn"), w("xixp"), l("xixn"), l("xixp"))
+    first = buffers.inverter(0.3, w("xsb1n"), w("xsb1p"), l("xsb1n"), l("xsb1p"))
+    wide = max(l("xsb2n"), l("xsb2p"))
+    second = buffers.inverter(PITCH - 0.3 - 2 * SD - wide, w("xsb2n"), w("xsb2p"), l("xsb2n"), l("xsb2p"), level="a")
     buffers.rails("VDDV")
     up_a, up_b = buffers.y(buffers.pad_a), buffers.y(buffers.pad_b)
     top = buffers.y(buffers.rail)
-    for net, pin in (("xd", detect_x["y"]), ("yd", detect_y["y"])):
-        c.mcon(pin, up_a)
-        c.wire("m1", pin, up_a, line[net], up_a, 0.32, end=0.13)
-        c.via(line[net], up_a)
-        c.wire("m2", line[net], pad_level, line[net], up_a, 0.14)
-    line["X"], line["Y"], line["saei"] = detect_x["a"][0], 2.1, second["y"]
-    c.mcon(*detect_x["a"])
-    c.via(*detect_x["a"])
-    c.wire("m2", line["X"], detect_x["a"][1], line["X"], top + 1.0, 0.14)
-    x, y = detect_y["a"]
-    c.mcon(x, y)
-    c.wire("m1", x, y, line["Y"], y, 0.32, end=0.13)
-    c.via(line["Y"], y)
-    c.wire("m2", line["Y"], y, line["Y"], top + 1.0, 0.14)
+    c.label("m1_label", 1.0, top, "VDDV")
+    c.label("m1_label", 1.0, buffers.y0, "VSS")
+    c.label("m1_label", 1.0, 0.0, "VDD_AO")
     x, y = first["a"]
-    c.mcon(x, y)
+    c.mcon(x, y, flat=True)
     c.box("m1", x - 0.115, y - 0.145, x + 0.115, y + 0.3)
     c.label("m1_label", x, y, "SAE")
-    c.mcon(first["y"], up_a)
-    c.mcon(second["a"][0], up_a)
-    c.wire("m1", first["y"], up_a, second["a"][0], up_a, 0.32, end=0.115)
-    c.mcon(second["y"], up_b)
-    c.via(second["y"], up_b)
-    c.wire("m2", line["saei"], up_b, line["saei"], top + 1.0, 0.14)
-    c.label("m1_label", 0.5, top, "VDDV")
+    c.mcon(first["y"], up_a, flat=True)
+    c.mcon(second["a"][0], up_a, flat=True)
+    bar([first["y"], second["a"][0]], up_a)
+    # xd and yd leave the drains low in the row, under the saeb line
+    inside = buffers.y(buffers.n_low + 0.21)
+    for detector, pad in ((detect_x, clear_pads[2]), (detect_y, clear_pads[1])):
+        x = detector["y"]
+        c.mcon(x, inside, flat=True)
+        c.via(x, inside, flat=True)
+        c.wire("m2", x, inside, pad, inside, 0.14)
+        c.wire("m2", pad, pad_level, pad, inside, 0.14)
+        c.via(pad, pad_level, flat=True)
 
     # reset and cross-coupled pfets on one strip in the VDDV well, mirrored about the axis
-    width_r, length_r = w("xrp"), l("xrp")
-    width_c, length_c = w("xcpp"), l("xcpp")
-    saei_level = top + 0.54
-    cross_level = saei_level + 0.47
-    base = cross_level + 0.35
-    items = ["TP", (length_r, "saei"), "VDDV", (length_r, "saei"), "X", (length_c, "Y", width_c), "VDDV",
-             (length_c, "X", width_c), "Y", (length_r, "saei"), "VDDV", (length_r, "saei"), "TQ"]
-    length = 7 * SD + 2 * STEP + 4 * length_r + 2 * length_c
-    rp_, gp, _ = strip(c, PITCH / 2 - length / 2, base, width_r, items, "psdm")
-    upper = base + max(width_r, width_c)
+    cross_level = top + 0.6
+    saei_level = cross_level + 0.54
+    base = saei_level + PAD_CLEAR
+    reset_l, cross_l = l("xrx"), l("xcpp")
+    items = ["TP", (reset_l, "saei", w("xrp")), "VDDV", (reset_l, "saei", w("xrx")), "X",
+             (cross_l, "Y", w("xcpp")), "VDDV", (cross_l, "X", w("xcpn")), "Y",
+             (reset_l, "saei", w("xry")), "VDDV", (reset_l, "saei", w("xrq")), "TQ"]
+    rows = rows_for([item[2] for item in items if isinstance(item, tuple)], FINGER)
+    fits("pfet strip", middle - strip_length(items) / 2, 0.45)
+    rp, gp, _, upper = stack(c, middle - strip_length(items) / 2, base, items, rows, "psdm")
     for index in (1, 3, 5):
-        c.box("li", rp_[index] - 0.085, top, rp_[index] + 0.085, base + 0.3)
-    y_pad, x_pad = gp[2] - 0.1, gp[3] + 0.1
+        c.box("li", rp[index] - 0.085, top, rp[index] + 0.085, base + 0.3)
+    # Each cross gate is contacted at least 0.34 off the axis, so that its li clears the
+    # VDDV riser on the axis at the shortest lengths.
+    y_pad, x_pad = min(gp[2] - 0.1, middle - 0.34), max(gp[3] + 0.1, middle + 0.34)
+    line = {"X": x_pad, "Y": y_pad}
     for xg, px in ((gp[2], y_pad), (gp[3], x_pad)):
-        c.box("poly", xg - length_c / 2, cross_level, xg + length_c / 2, base)
-        c.box("poly", min(xg - length_c / 2, px - 0.135), cross_level - 0.165, max(xg + length_c / 2, px + 0.135),
-              cross_level + 0.165)
-        c.poly_pad(px, cross_level)
+        gate_pad(xg, cross_l, base, cross_level, px)
+        c.mcon(px, cross_level, flat=True)
+        c.via(px, cross_level)
     saei_pads = (gp[0] - 0.3, gp[5] + 0.3)
-    for (first, second), px in (((gp[0], gp[1]), saei_pads[0]), ((gp[4], gp[5]), saei_pads[1])):
-        for xg in (first, second):
-            c.box("poly", xg - length_r / 2, saei_level, xg + length_r / 2, base)
-        c.box("poly", min(first - length_r / 2, px - 0.135), saei_level - 0.165,
-              max(second + length_r / 2, px + 0.135), saei_level + 0.165)
-        c.poly_pad(px, saei_level)
-    c.box("npc", saei_pads[0] - 0.185, saei_level - 0.185, saei_pads[1] + 0.185, cross_level + 0.185)
-    # gate connections below the strip
-    for px in saei_pads:
-        c.mcon(px, saei_level)
-    c.wire("m1", saei_pads[0], saei_level, saei_pads[1], saei_level, 0.32, end=0.115)
-    c.via(line["saei"], saei_level)
-    c.wire("m2", line["saei"], saei_level, line["saei"], top, 0.14)
-    c.mcon(y_pad, cross_level)
-    c.wire("m1", y_pad, cross_level, line["Y"], cross_level, 0.32, end=0.13)
-    c.via(line["Y"], cross_level)
-    line["X_jump"] = x_pad
-    c.mcon(x_pad, cross_level)
-    c.via(x_pad, cross_level)
-    # nets between the pfet strip and the cross nfets, one met1 level each
-    level = {"TQ": upper + 0.36}
-    level["TP"] = level["TQ"] + 0.47
-    level["X"] = level["TP"] + 0.47
-    level["Y"] = level["X"] + 0.47
-    for index, net in ((2, "X"), (4, "Y"), (0, "TP"), (6, "TQ")):
-        c.box("li", rp_[index] - 0.085, base + 0.1, rp_[index] + 0.085, level[net] + 0.085)
-        c.mcon(rp_[index], level[net])
+    for (near, far), px in (((gp[1], gp[0]), saei_pads[0]), ((gp[4], gp[5]), saei_pads[1])):
+        c.box("poly", near - reset_l / 2, saei_level, near + reset_l / 2, base)
+        gate_pad(far, reset_l, base, saei_level, px)
+        c.box("poly", min(near, far) - reset_l / 2, saei_level - 0.165, max(near, far) + reset_l / 2,
+              saei_level + 0.165)
+        c.mcon(px, saei_level, flat=True)
+    c.box("npc", saei_pads[0] - 0.185, cross_level - 0.185, saei_pads[1] + 0.185, saei_level + 0.185)
     c.box("nwell", -0.18, top - 0.5, PITCH + 0.18, upper + 0.18)
 
-    # cross-coupled nfets, A B B A: xcnp split at the ends, xcnn sharing TQ in the middle
-    width_n, length_n = w("xcnp") / 2, l("xcnp")
-    base_n = level["Y"] + 0.5
-    single = 2 * SD + length_n
-    double = 3 * SD + 2 * length_n
-    x0 = PITCH / 2 - (2 * single + double + 2 * DIFF_SPACE) / 2
-    r1, g1, _ = strip(c, x0, base_n, width_n, ["X", (length_n, "Y"), "TP"])
-    r2, g2, _ = strip(c, x0 + single + DIFF_SPACE, base_n, width_n, ["Y", (length_n, "X"), "TQ", (length_n, "X"), "Y"])
-    r3, g3, _ = strip(c, x0 + single + double + 2 * DIFF_SPACE, base_n, width_n, ["TP", (length_n, "Y"), "X"])
-    c.box("nsdm", x0 - 0.125, base_n - 0.125, x0 + 2 * single + double + 2 * DIFF_SPACE + 0.125, base_n + width_n + 0.125)
-    top_n = base_n + width_n
-    # the stubs of r2[2] and rp_[4] overlap, so they share one cut
-    for x, net in ((r1[0], "X"), (r3[1], "X"), (r2[0], "Y"), (r2[2], "Y"), (r2[1], "TQ"), (r1[1], "TP"), (r3[0], "TP")):
-        c.box("li", x - 0.085, level[net] - 0.085, x + 0.085, base_n + 0.1)
-        if net == "Y" and abs(x - rp_[4]) < 0.17:
-            continue
-        if net == "TP" and abs(x - rp_[0]) < 0.36:
-            # too close for a second cut: joined on li to the reset drain's cut
-            c.box("li", rp_[0], level[net] - 0.085, x, level[net] + 0.085)
-            continue
-        c.mcon(x, level[net])
-    if TEST_LABELS:
-        print({key: round(value, 3) for key, value in level.items()}, "pads", g1[0] + 0.1, g3[0] - 0.1, "regions", r1, r2, r3)
-    # A gates to Y, B gates to X
-    # Both regions of an end island run down past the Y level, so its gate is contacted above
-    # the strip and reaches the Y level on met2.
-    a_level = top_n + 0.35
-    a_pads = (g1[0] - 0.1, g3[0] + 0.1)
-    for xg, px in zip((g1[0], g3[0]), a_pads):
-        c.box("poly", xg - length_n / 2, top_n, xg + length_n / 2, a_level)
-        c.box("poly", min(xg - length_n / 2, px - 0.135), a_level - 0.165, max(xg + length_n / 2, px + 0.135),
-              a_level + 0.165)
-        c.poly_pad(px, a_level)
-        c.mcon(px, a_level)
-        c.via(px, a_level)
-        c.via(px, level["Y"])
-        c.wire("m2", px, level["Y"], px, a_level, 0.14)
-    b_pad = rp_[2]
-    for xg in g2:
-        c.box("poly", xg - length_n / 2, level["X"], xg + length_n / 2, base_n)
-    c.box("poly", min(g2[0] - length_n / 2, b_pad - 0.135), level["X"] - 0.165, g2[1] + length_n / 2, level["X"] + 0.165)
-    c.poly_pad(b_pad, level["X"])
-    c.box("npc", b_pad - 0.185, level["X"] - 0.185, b_pad + 0.185, level["X"] + 0.185)
-    line["TP"], line["TQ"] = 1.4, PITCH - 1.4
-    pins = {"X": [line["X"], rp_[2], x_pad, r1[0], r3[1]], "Y": [line["Y"], rp_[4], r2[0], *a_pads],
-            "TP": [rp_[0], r1[1], r3[0], line["TP"]], "TQ": [rp_[6], r2[1], line["TQ"]]}
-    for net, xs in pins.items():
-        c.wire("m1", min(xs), level[net], max(xs), level[net], 0.32, end=0.13)
-    for net in ("X", "Y", "TP", "TQ"):
-        c.via(line[net], level[net])
-    c.wire("m2", line["X"], top, line["X"], level["X"], 0.14)
-    c.wire("m2", x_pad, cross_level, x_pad, level["X"], 0.14)
-    c.via(x_pad, level["X"])
-    c.wire("m2", line["Y"], top, line["Y"], level["Y"], 0.14)
+    # saei from the buffer's drain to the axis, and up the axis past the reset gates to the tail,
+    # so that it passes X and Y alike
+    low_saei = up_a - 0.4
+    c.mcon(second["y"], low_saei, flat=True)
+    c.via(second["y"], low_saei, flat=True)
+    c.wire("m2", middle, low_saei, second["y"], low_saei, 0.14)
+    c.via(middle, saei_level)
+    bar([saei_pads[0], saei_pads[1]], saei_level)
 
-    # input pair, A B B A on one strip with shared sources: TP at the ends, TQ in the middle
-    width_i, length_i = w("xinp") / 2, l("xinp")
-    far = top_n + 0.6
-    near = far + 0.6
-    base_i = near + 0.4
-    length = 5 * SD + 4 * length_i
-    x0 = PITCH / 2 - length / 2
-    ri, gi, x_end = strip(c, x0, base_i, width_i, ["TP", (length_i, "INP"), "tail", (length_i, "INN"), "TQ",
-                                                   (length_i, "INN"), "tail", (length_i, "INP"), "TP"], "nsdm")
-    top_i = base_i + width_i
-    # dummy gates on field at the ends, at the gates' pitch
+    # X and Y on met2 from the detectors past the cross gates to their bars
+    for detector, net in ((detect_x, "X"), (detect_y, "Y")):
+        x, y = detector["a"]
+        c.mcon(x, y, flat=True)
+        c.via(line[net], y)
+        bar([x, line[net]], y)
+
+    # Y and X bars above the strip, Y low and X high. TP and TQ leave the reset drains on
+    # met2 lines at the sides and enter the gaps between the cross nfets' islands, where
+    # they see X and Y alike.
+    level_y = upper + ENDCAP + 0.21 + 0.165
+    level_x = level_y + 0.75
+    base_n = level_x + 0.5
+    riser(rp[4], base + 0.1, level_y)
+    width_n, length_n = half("xcnp"), l("xcnp")
+    ends = [["TQ", (length_n, "X", width_n), "Y"], ["Y", (length_n, "X", width_n), "TQ"]]
+    centre = ["X", (length_n, "Y", width_n), "TP", (length_n, "Y", width_n), "X"]
+    start_n = middle - (2 * strip_length(ends[0]) + strip_length(centre) + 2 * DIFF_SPACE) / 2
+    fits("cross nfet row", start_n, 0.4)
+    gap = start_n + strip_length(ends[0]) + DIFF_SPACE / 2
+    line["TP"], line["TQ"] = gap, PITCH - gap
+    turn = level_x + 0.4
+    for net, xr, side in (("TP", rp[0], SIDE), ("TQ", rp[6], PITCH - SIDE)):
+        y = base + w("xrp") / rows / 2
+        c.mcon(xr, y)
+        c.via(xr, y)
+        c.wire("m2", xr, y, side, y, 0.14)
+        c.wire("m2", side, y, side, turn, 0.14)
+        c.wire("m2", side, turn, line[net], turn, 0.14)
+
+    # cross-coupled nfets, B A A B: xcnn in the end islands, xcnp in the middle with X at its
+    # ends, so that the pfet strip's X drain rises straight into it
+    rows = rows_for([width_n], FINGER)
+    r1, g1, x, top_n = stack(c, start_n, base_n, ends[0], rows)
+    r2, g2, x, _ = stack(c, x + DIFF_SPACE, base_n, centre, rows)
+    r3, g3, x, _ = stack(c, x + DIFF_SPACE, base_n, ends[1], rows)
+    c.box("nsdm", r1[0] - SD / 2 - 0.125, base_n - 0.125, x + 0.125, top_n + 0.125)
+    for xr in (r2[0], r2[2]):
+        riser(xr, base_n + 0.1, level_x)
+    # The pfet strip's X drain steps over on li to the X region above it, clear of the Y risers.
+    step = upper + 0.1
+    c.box("li", rp[2] - 0.085, base + 0.1, rp[2] + 0.085, step + 0.085)
+    c.box("li", min(rp[2], r2[0]) - 0.085, step - 0.085, max(rp[2], r2[0]) + 0.085, step + 0.085)
+    c.box("li", r2[0] - 0.085, step - 0.085, r2[0] + 0.085, level_x)
+    for xr in (r1[1], r3[0]):
+        riser(xr, base_n + 0.1, level_y)
+    # The gates turn just under the strip, so that no gate runs down beside a riser of the
+    # other node: the B gates outward to their X pads, the A gates onto one stem at the axis.
+    elbow = base_n - ENDCAP - 0.17
+    b_pads = (g1[0] - 0.2, g3[0] + 0.2)
+    for xg, px in zip((g1[0], g3[0]), b_pads):
+        c.box("poly", min(xg - length_n / 2, px - 0.075), elbow, max(xg + length_n / 2, px + 0.075), base_n - ENDCAP)
+        c.box("poly", px - 0.135, level_x, px + 0.135, elbow)
+        c.poly_pad(px, level_x)
+        c.mcon(px, level_x, flat=True)
+    c.box("poly", g2[0] - length_n / 2, elbow, g2[1] + length_n / 2, base_n - ENDCAP)
+    c.box("poly", middle - 0.075, level_y, middle + 0.075, elbow)
+    c.poly_pad(middle, level_y)
+    c.mcon(middle, level_y, flat=True)
+    for net, level in (("X", level_x), ("Y", level_y)):
+        c.via(line[net], level)
+        c.wire("m2", line[net], up_b, line[net], level, 0.14)
+    bar([*b_pads, r2[0], r2[2], line["X"]], level_x)
+    bar([r1[1], r3[0], rp[4], line["Y"], middle], level_y)
+
+    # TP and TQ bars between the cross nfets and the pair; the cross nfets' TQ ends rise on
+    # met2, so that no li of theirs runs beside the pair's TP risers
+    level_p = top_n + 0.36
+    level_q = level_p + 0.6
+    riser(r2[1], top_n - 0.1, level_p)
+    for xr in (r1[0], r3[1]):
+        y = base_n + 0.3
+        c.box("li", xr - 0.085, base_n + 0.1, xr + 0.085, y + 0.085)
+        c.mcon(xr, y)
+        c.via(xr, y)
+        c.wire("m2", xr, y, xr, level_q, 0.14)
+        c.via(xr, level_q, flat=True)
+
+    # input pair, A B B A with shared sources: TP at the ends, TQ in the middle; dummy gates on
+    # field at the ends, INP contacted below and INN above
+    width_i, length_i = half("xinp"), l("xinp")
+    items = ["TP", (length_i, "INP", width_i), "tail", (length_i, "INN", width_i), "TQ",
+             (length_i, "INN", width_i), "tail", (length_i, "INP", width_i), "TP"]
+    rows = rows_for([width_i], PAIR_FINGER)
+    level_outer = level_q + 0.5
+    base_i = level_outer + 0.505
+    x0 = middle - strip_length(items) / 2
+    fits("input pair with its dummies", x0 - SD - length_i, 0.105)
+    ri, gi, x_end, top_i = stack(c, x0, base_i, items, rows, "nsdm")
     for x in (x0 - SD - length_i, x_end + SD):
         c.box("poly", x, base_i - ENDCAP, x + length_i, top_i + ENDCAP)
-    # the inner gates (INN) end on a bar near the strip, the outer ones (INP) on one further out
-    for xg in gi[1:3]:
-        c.box("poly", xg - length_i / 2, near, xg + length_i / 2, base_i)
-    c.box("poly", gi[1] - length_i / 2, near - 0.165, gi[2] + length_i / 2, near + 0.165)
+    level_inner = top_i + 0.505
     for xg in (gi[0], gi[3]):
-        c.box("poly", xg - length_i / 2, far, xg + length_i / 2, base_i)
-    c.box("poly", gi[0] - length_i / 2, far - 0.165, gi[3] + length_i / 2, far + 0.165)
-    for level_pad, net in ((near, "INN"), (far, "INP")):
-        c.poly_pad(PITCH / 2, level_pad)
-        c.mcon(PITCH / 2, level_pad)
-        c.box("m1", PITCH / 2 - 0.115, level_pad - 0.145, PITCH / 2 + 0.3, level_pad + 0.145)
-        c.label("m1_label", PITCH / 2, level_pad, net)
-    c.box("npc", PITCH / 2 - 0.185, far - 0.185, PITCH / 2 + 0.185, near + 0.185)
+        c.box("poly", xg - length_i / 2, level_outer, xg + length_i / 2, base_i)
+    c.box("poly", gi[0] - length_i / 2, level_outer - 0.165, gi[3] + length_i / 2, level_outer + 0.165)
+    for xg in (gi[1], gi[2]):
+        c.box("poly", xg - length_i / 2, top_i, xg + length_i / 2, level_inner)
+    c.box("poly", gi[1] - length_i / 2, level_inner - 0.165, gi[2] + length_i / 2, level_inner + 0.165)
+    for net, px, level in (("INP", ri[1], level_outer), ("INN", middle, level_inner)):
+        c.poly_pad(px, level)
+        c.mcon(px, level, flat=True)
+        c.box("m1", px - 0.115, level - 0.145, px + 0.3, level + 0.145)
+        c.label("m1_label", px, level, net)
+    riser(ri[2], base_i + 0.1, level_q)
+    for xr in (ri[0], ri[4]):
+        riser(xr, base_i + 0.1, level_p)
+    bar([r2[1], ri[0], ri[4], line["TP"]], level_p)
+    bar([r1[0], r3[1], ri[2], line["TQ"]], level_q)
+    for net, level in (("TP", level_p), ("TQ", level_q)):
+        c.via(line[net], level, flat=True)
+        c.wire("m2", line[net], turn, line[net], level, 0.14)
+        c.label("m2_label", line[net], level, net)
 
-    # drains and sources above the pair
-    above = {"TQ": top_i + 0.36}
-    above["TP"] = above["TQ"] + 0.47
-    above["tail"] = above["TP"] + 0.47
-    for index, net in enumerate(["TP", "tail", "TQ", "tail", "TP"]):
-        c.box("li", ri[index] - 0.085, top_i - 0.1, ri[index] + 0.085, above[net] + 0.085)
-        c.mcon(ri[index], above[net])
-
-    # tail, two fingers between VSS regions, gate from the saei line
-    width_t, length_t = w("xtail") / 2, l("xtail")
-    base_t = above["tail"] + 0.36 + 0.47
-    gate_level = above["tail"] + 0.47
-    length = 3 * SD + 2 * length_t
-    rt, gt, _ = strip(c, PITCH / 2 - length / 2, base_t, width_t, ["VSS", (length_t, "saei"), "tail", (length_t, "saei"), "VSS"], "nsdm")
-    top_t = base_t + width_t
+    # tail, folded into as many fingers as the width takes, gate bar below it
+    count, length_t = rows_for([w("xtail")], FINGER), l("xtail")
+    while True:
+        items = ["VSS"]
+        for index in range(count):
+            items += [(length_t, "saei", w("xtail") / count), "tail" if index % 2 == 0 else "VSS"]
+        if count == 1 or strip_length(items) < PITCH - 0.6:
+            break
+        count -= 1
+    level_tail = level_inner + 0.5
+    level_gate = level_tail + 0.5
+    base_t = level_gate + PAD_CLEAR
+    rt, gt, _, top_t = stack(c, middle - strip_length(items) / 2, base_t, items, 1, "nsdm")
+    tails = [x for x, net in zip(rt, items[::2]) if net == "tail"]
+    grounds = [x for x, net in zip(rt, items[::2]) if net == "VSS"]
     for xg in gt:
-        c.box("poly", xg - length_t / 2, gate_level, xg + length_t / 2, base_t)
-    # saei steps out past the cross nfets' gate jumper on its way up to the tail
-    tail_gate = PITCH - 0.5
-    c.box("poly", gt[0] - length_t / 2, gate_level - 0.165, tail_gate + 0.135, gate_level + 0.165)
-    c.poly_pad(tail_gate, gate_level)
-    c.mcon(tail_gate, gate_level)
-    c.via(tail_gate, gate_level)
-    c.wire("m1", line["saei"], saei_level, tail_gate, saei_level, 0.32, end=0.13)
-    c.via(tail_gate, saei_level)
-    c.wire("m2", tail_gate, saei_level, tail_gate, gate_level, 0.14)
-    c.box("li", rt[1] - 0.085, above["tail"] - 0.085, rt[1] + 0.085, base_t + 0.1)
-    c.mcon(rt[1], above["tail"])
+        c.box("poly", xg - length_t / 2, level_gate, xg + length_t / 2, base_t)
+    gate_x = min(grounds, key=lambda value: abs(value - middle))
+    c.box("poly", min(gt[0] - length_t / 2, gate_x - 0.135), level_gate - 0.165,
+          max(gt[-1] + length_t / 2, gate_x + 0.135), level_gate + 0.165)
+    c.poly_pad(gate_x, level_gate)
+    c.mcon(gate_x, level_gate, flat=True)
+    c.via(middle, level_gate)
+    bar([gate_x, middle], level_gate)
+    c.wire("m2", middle, low_saei, middle, level_gate, 0.14)
+    for xr in tails:
+        riser(xr, base_t + 0.1, level_tail)
+    for xr in (ri[1], ri[3]):
+        riser(xr, top_i - 0.1, level_tail)
+    bar([*tails, ri[1], ri[3]], level_tail)
     rail = top_t + DIFF_SPACE + TAP_HALF
-    for index in (0, 2):
-        c.box("li", rt[index] - 0.085, top_t - 0.1, rt[index] + 0.085, rail)
+    for xr in grounds:
+        c.box("li", xr - 0.085, top_t - 0.1, xr + 0.085, rail)
 
-    bars = {"tail": [ri[1], ri[3], rt[1]], "TP": [ri[0], ri[4], line["TP"]], "TQ": [ri[2], line["TQ"]]}
-    for net, xs in bars.items():
-        c.wire("m1", min(xs), above[net], max(xs), above[net], 0.32, end=0.13)
-    for net in ("TP", "TQ"):
-        c.via(line[net], above[net])
-        c.wire("m2", line[net], level[net], line[net], above[net], 0.14)
-        c.label("m2_label", line[net], above[net], net)
-
-    # VSS rail at the top, strapped on met2 to the VSS rail below the buffers
+    # VSS rail at the top, joined on a met1 strap at the left edge to the VSS rails below
     c.box("tap", 0, rail - TAP_HALF, PITCH, rail + TAP_HALF)
     c.box("psdm", -0.125, rail - TAP_HALF - 0.125, PITCH + 0.125, rail + TAP_HALF + 0.125)
     c.box("li", 0, rail - 0.17, PITCH, rail + 0.17)
@@ -719,15 +798,8 @@ def sa_latch(layout):
         c.box("licon", x, rail - 0.085, x + CUT, rail + 0.085)
         c.box("mcon", x, rail - 0.085, x + CUT, rail + 0.085)
         x += 0.36
-    strap = 0.2
-    for y in (out.y0, rail):
-        c.via(strap, y)
-    c.wire("m2", strap, out.y0, strap, rail, 0.14)
-    c.label("m1_label", 0.5, supply, "VDD_AO")
-    c.label("m1_label", 0.5, 0.0, "VSS")
-    c.box("m1", 0, 0 - 0.24, STRAP, out.y0 + 0.24)
-    return c, line, top
-
+    c.box("m1", 0, out.y0 - 0.24, STRAP, rail + 0.24)
+    return c
 
 
 def main(argv=None):
