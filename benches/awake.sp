@@ -9,9 +9,10 @@ vsupply_ao supply_ao 0 {vdd_ao}
 rsupply_ao supply_ao vdd_ao 1
 
 * Two reads set DOUT: even columns read 1, odd columns 0, then the columns idle in precharge.
-* Every bitline pair is driven through 2 kohm, 50 mV apart during the reads.
+* Every bitline pair is driven through 2 kohm, 200 mV apart during the reads: more than the
+* full trim range (55 mV at ff, 1.62 V), so a code of +-15 cannot turn a read.
 vhigh high 0 {vdd}
-vpair pair 0 pwl(0 {vdd} 1n {vdd} 1.05n {vdd-0.05} 16n {vdd-0.05} 16.05n {vdd})
+vpair pair 0 pwl(0 {vdd} 1n {vdd} 1.05n {vdd-0.2} 16n {vdd-0.2} 16.05n {vdd})
 
 * controls through 1 kohm with 50 ps edges
 vpd pd_source 0 0

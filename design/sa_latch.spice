@@ -1,14 +1,31 @@
 * sa_latch: StrongARM latch with current-limited tail and a set-reset output latch on VDD_AO
 .subckt sa_latch VDDV VDD_AO VSS PD SAE INP INN TP TQ DOUT
 
-* SAE buffer
-xsb1n saeb SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, sees only the port wire
+* SAE buffer, held off after a wake until SAE has been seen low
+xsb1n saeb SAE sbm VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pair of the NAND, twice the inverter's nfet
+xsbrn sbm run VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xsb1n
 xsb1p saeb SAE VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x for balanced edges
+xsbrp saeb run VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, holds saei low while run is low
 xsb2n saei saeb VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.183 as=0.183 pd=1.84 ps=1.84 $ ends the read, the reset is not timed
 xsb2p saei saeb VDDV VDDV sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10 $ sets the rise of saei, which opens the tail before the reset pfets let go
 
+* SAE low, at VDDV level once the column is awake
+xsln sl SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, not timed
+xslp sl SAE VDDV VDDV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+
+* run latch on VDD_AO, cleared by PD and set by the first SAE low after a wake
+xrset run_b sl rsm VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ with xrsen, overpowers xrbp with sl at 1.62 V and VDD_AO at 1.98 V
+xrsen rsm pdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ cuts the set while PD clears, as VDDV decays slowly after power-down
+xpdbn pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, not timed
+xpdbp pdb PD VDD_AO VDD_AO sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ l=0.3 against leakage
+xrclr run PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ overpowers xrap
+xran run run_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ hold only
+xrap run run_b VDD_AO VDD_AO sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, l=0.3 against leakage
+xrbn run_b run VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ hold only
+xrbp run_b run VDD_AO VDD_AO sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, l=0.3 against leakage
+
 * tail and input pair
-xtail tail saei VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ l=0.35 limits the current, so the pair integrates at a low overdrive
+xtail tail saei VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ l=0.35 limits the current, so the pair integrates at a low overdrive
 xinp TP INP tail VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.740 as=1.740 pd=12.58 ps=12.58 $ area sets 4.4 mV of pair offset sigma by the kit law
 xinn TQ INN tail VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.740 as=1.740 pd=12.58 ps=12.58 $ matched to xinp
 
