@@ -25,7 +25,7 @@ xrbn run_b run VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 p
 xrbp run_b run VDD_AO VDD_AO sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, l=0.3 against leakage
 
 * tail and input pair
-xtail tail saei VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ l=0.35 limits the current, so the pair integrates at a low overdrive
+xtail tail saei VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ l=0.35 limits the current, so the pair integrates at a low overdrive
 xinp TP INP tail VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.740 as=1.740 pd=12.58 ps=12.58 $ area sets 4.4 mV of pair offset sigma by the kit law
 xinn TQ INN tail VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.740 as=1.740 pd=12.58 ps=12.58 $ matched to xinp
 
