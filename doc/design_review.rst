@@ -29,7 +29,7 @@ First review
      - serious
      - Keepers hold the bitlines high through power-down, so a wake charges only VDDV; the
        first read after any release must be correct.
-     - wake bench, releases at 0, 0.3, 1, 1.8, 2.7 and 4 ns, ss at -40 and 105 C
+     - wake bench, release time searched between 2.7 and 7.6 ns, ss at -40 and 105 C
    * - 3
      - A search that sees only the sign truncates, leaving up to a whole step.
      - serious
@@ -129,6 +129,205 @@ Second review
    * - 4
      - DOUT decays with VDDV in power-down and crowbars the receiver.
      - serious
-     - The DOUT driver is a NOR of PD, qb and yd on VDD_AO, so DOUT is held low while PD is high;
-       its delay is part of the resolve row. Data is lost when PD rises.
+     - DOUT is driven from a set-reset latch on VDD_AO that PD clears, so DOUT is held low while
+       PD is high; its delay is part of the resolve row. Data is lost when PD rises.
      - resolve bench; leakage bench, which fails if DOUT rises above 0.1 V in power-down
+
+Review of the first cut
+-----------------------
+
+The first cut (the whole circuit at every corner, on the schematic) was read by four reviewers
+with no part in it, one each for the leaf blocks, the benches, the trim logic with its flow, and
+the sizing flow. They ran short decks at single corners and replayed the benches' searches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - Resolve delay at ss, 1.62 V, 105 C is 1.13 ns on the schematic and 1.27 ns with modest
+       added parasitics, over 1.2 ns; the locked slow corner is cold only.
+     - serious
+     - The output chain is two detectors on X and Y and a set-reset latch on VDD_AO with one
+       inverter to DOUT; the core was redrawn to take wiring off X, Y, TP and TQ.
+     - resolve_delay_hot row (ss, 105 C, 1.2 ns) on the extracted core
+   * - 15
+     - The DOUT driver's pfets on VDD_AO are gated from VDDV: 3.9 uA a column from VDD_AO while
+       awake at split supplies, and a 0.5 ns DOUT pulse at every wake.
+     - serious
+     - Only nfet gates see the VDDV-level detectors; the latch state lives on VDD_AO, cleared by
+       PD. Its pfets are drawn at 0.18 um against leakage (failure note on always-on pfets).
+     - awake_always_on row (ff, VDD 1.62 V, VDD_AO 1.98 V); wake bench, which fails if DOUT rises
+       before the first read
+   * - 16
+     - The trim step follows the pair's overdrive, which drifts with temperature, so a code set
+       at 25 C is off by up to 5.7 mV cold at the ends of the range.
+     - serious
+     - Weights by gate length (channel charge against TP and TQ) with a short-length correction
+       fitted at tt, ss and ff; the drift row is also run with offsets forced near both ends of
+       the trim range.
+     - drift_forced bench and row
+   * - 17
+     - The input pair's channel charge pulls the selected bitlines down by about 195 mV each
+       decision, about 30 fJ of precharge.
+     - moderate
+     - No isolation was built. The precharge energy is 95.89 fJ a read with the latch firing and
+       94.63 fJ with SAE held low (tt, schematic, ``make kickback``), so the decision's charge
+       costs about 1.3 fJ; the rest is the develop split of four pairs.
+     - ``make kickback``; energy row
+   * - 18
+     - The energy bench prints a figure when the latch never fires, and runs at code 0 only.
+     - serious
+     - No figure unless every counted read is right; worst of codes -15, 0 and +15.
+     - planted fault sae_strap_missing against the energy row (see the pending list while the
+       row itself is unmet) and against the typical function row
+   * - 19
+     - The offset search cannot fail: a stuck DOUT gives plus or minus the range end on every
+       sample.
+     - serious
+     - No figure unless both decisions occurred and the trip lies inside the range.
+     - unit tests of the searches with a comparator of known trip and with stuck outputs
+   * - 20
+     - The wake bench's six release phases miss the worst case.
+     - serious
+     - Bisection of the release time for the last one at which read 1 is right.
+     - wake row; Wake in the bench note
+   * - 21
+     - The macro bench reads at 70 to 80 mV at tt and ff, with lopsided data, so a dead latch
+       still counts most reads right.
+     - serious
+     - The word-line pulse is found for a 50 mV split at SAE at every corner; alternating data
+       on every column; each read judged on a fresh DOUT.
+     - function rows; planted fault sae_strap_missing against the typical function row
+   * - 22
+     - Nothing tests that the drift bench calibrates at 25 C, and no in-deck search has a
+       known-answer test.
+     - moderate
+     - Tests on the deck text and on each search with a comparator of known trip.
+     - unit tests (test_searches)
+   * - 23
+     - Near its trip a latch takes 1.43 ns to DOUT at ss, past what the logic's timing covers,
+       and the co-simulation samples DOUT 10 ps after the clock edge.
+     - serious
+     - A second ignored fire after each code change, and bridge delays that put DOUT at the
+       registers' capture time (CLK 915 ps, DOUT 732 ps, from the routed flow at the slow
+       corner).
+     - trimmed row with the corrected co-simulation; logic testbench case with a late DOUT;
+       ``make small-input``
+   * - 24
+     - The reset test counts unknowns on outputs only; with the request flop's reset deleted
+       every test passes.
+     - serious
+     - The reset test runs on the synthesised gate netlist.
+     - reset test; planted fault unreset_request
+   * - 25
+     - No test sends CAL_START during the two-edge write wait.
+     - moderate
+     - The request is swept across the write wait.
+     - logic bench
+   * - 26
+     - The always-on figure holds no register leakage and includes the keepers.
+     - moderate
+     - Not built yet. The leakage bench still reports the keepers, trim drivers and DOUT
+       drivers together, without trim_sar's registers.
+     - open, in the pending list
+   * - 27
+     - The sizing flow's checks never see the bitlines; its sizes would need about 615 fJ a
+       read.
+     - serious
+     - Column decks with kickback from 60 fF bitlines and the precharge energy in the flow.
+     - ``make size CORNER=ss``, which stops on budgets that cannot be met together (failure note
+       on the sizing budget conflict); the block files keep hand sizes (pending)
+   * - 28
+     - The trim-step window of 2.5 to 3.5 mV at nine conditions is stricter than the rows.
+     - serious
+     - Step, range and drift targets derived from the rows.
+     - ``make size CORNER=ss``
+   * - 29
+     - The balance-point target cannot be met at ss, -40 C, 1.62 V.
+     - serious
+     - A dynamic target, the regeneration time constant at the balance point against the time
+       left before DOUT is sampled.
+     - ``make size CORNER=ss``; ``make small-input``
+   * - 30
+     - The reset equation leaves out the tail node, and no deck checks the reset with the header
+       and decap.
+     - moderate
+     - Tail node in the reset; a reset deck with the header and decap; a burst-dip budget.
+     - ``make size CORNER=ss``
+   * - 31
+     - The level-1 test of the K fit bypasses the fit that the flow runs, and the fit error is
+       never checked.
+     - moderate
+     - The fit deck takes a model card and a threshold parameter; the flow fails past a stated
+       fit error.
+     - sizing unit tests
+
+Review of the run latch
+-----------------------
+
+Holding the latch off after a wake until SAE has been seen low (a run latch on VDD_AO, cleared by
+PD, gating the SAE buffer) added a control inside the column. It was read by one reviewer with
+only the specification and the plan, who worked cases through the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - When PD rises while SAE is low, the set path and the clear fight on run, and VDDV decays
+       slowly, so the set can outlast the clear.
+     - serious
+     - The set runs through an nfet gated by the inverse of PD, so PD cuts it.
+     - no bench raises PD during a read yet; the leakage and wake benches start in power-down
+   * - 2
+     - The trim law's short-length correction moves with the corner, so the step changes with
+       the code at ss and ff.
+     - moderate
+     - Shown wrong: the correction fits to 0.033, 0.035 and 0.034 um at tt, ss and ff, and the
+       carry step of the drawn core is within its row at every corner.
+     - core_carry row
+   * - 3
+     - The half unit adds about 1.25 units of capacitance to both sides during calibration, so
+       the latch calibrates with slightly more load than it reads with.
+     - moderate
+     - None built. A scheme that swaps a long and a short device on each side would add no
+       common load; the residual offset rows are met with the present one.
+     - trimmed and drift rows
+   * - 4
+     - run sets while VDDV is still rising, so the first read after a wake can be wrong.
+     - moderate
+     - The wake row counts from the release to the first correct read, so a wrong first read
+       costs its cycle.
+     - wake row
+   * - 5
+     - The NAND drivers put an RC on each trim bit that could slow the code's arrival.
+     - minor
+     - None needed: the codes change only between fires, with two fires ignored.
+     - core_carry row; logic testbench
+   * - 6
+     - SAE on the NAND's inner nfet delays saei.
+     - minor
+     - SAE drives the nfet next to the output.
+     - resolve rows
+   * - 7
+     - A calibration right after power-down could run before VDDV is up.
+     - minor
+     - Covered by WAKE_CYCLES, which holds CAL_START off after PD falls.
+     - logic bench
+   * - 8
+     - A power-up with PD low leaves run and the output latch in an unknown state.
+     - moderate
+     - PD must be high while VDD_AO comes up; the README states it and the macro bench starts
+       that way.
+     - macro bench

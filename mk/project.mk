@@ -3,6 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/klovis_sense.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: setup tools unit signoff pending check macro
 
@@ -19,8 +20,9 @@ unit:
 
 test: unit
 
+# every configuration runs, and the target fails if any of them did
 signoff: all
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "open items (signoff/pending):"
