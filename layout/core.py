@@ -229,6 +229,9 @@ class Row:
         pad_x = gn[0] + (shift if mirror else -shift)
         pad_y = self.pad_a if level == "a" else self.pad_b
         self.pad(pad_x, pad_y)
+        if level == "b" and p_length > length:
+            # a pad this near the longer pfet gate's end cap is joined to it, leaving no notch
+            self.box("poly", pad_x - 0.135, pad_y, pad_x + 0.135, self.p_low - ENDCAP)
         self.box("li", source - 0.085, 0, source + 0.085, self.n_low + 0.3)
         self.box("li", p_source - 0.085, self.p_low + wp - 0.3, p_source + 0.085, self.rail)
         self.box("li", drain - 0.085, self.n_low + 0.1, drain + 0.085, self.p_low + wp - 0.1)
@@ -521,9 +524,11 @@ def sa_latch(layout):
         c.mcon(x, y2, flat=True)
         level.append(x)
 
-    # output latch and DOUT driver on VDD_AO, flipped so that VDD_AO is the bottom edge
+    # hold row with the run latch, its clear and the PD inverter at the bottom edge, and the output
+    # latch with the DOUT driver flipped onto their VDD_AO rail
+    hold = Row(c, 0.0, max(w("xrbn"), w("xran"), w("xpdbn"), w("xrclr")), max(w("xrbp"), w("xrap"), w("xpdbp")))
     out = Row(c, 0.0, max(w("xdn"), w("xlan"), w("xlbn")), max(w("xdp"), w("xlap"), w("xlbp")), flip=True)
-    out.y0 = out.rail
+    out.y0 = hold.rail + out.rail
     keep_b = out.inverter(0.6, w("xlbn"), w("xlbp"), l("xlbn"), l("xlbp"), level="a", mirror=True)
     keep_a = out.inverter(keep_b["end"] + DIFF_SPACE, w("xlan"), w("xlap"), l("xlan"), l("xlap"), level="b")
     driver = out.inverter(keep_a["end"] + DIFF_SPACE, w("xdn"), w("xdp"), l("xdn"), l("xdp"), level="a")
@@ -534,26 +539,35 @@ def sa_latch(layout):
     c.box("m1", driver["y"] - 0.115, dout_y - 0.3, driver["y"] + 0.115, dout_y + 0.145)
     c.label("m1_label", driver["y"], dout_y, "DOUT")
 
-    # set, reset and power-down clear on one strip above the latch's VSS rail
+    # run latch set, and the set, reset and power-down clear of the output latch, on one strip
+    # above the latch's VSS rail
     low = out.y0 + TAP_HALF + DIFF_SPACE
-    items = ["VSS", (l("xpdn"), "PD", w("xpdn")), "b", (l("xrstn"), "yd", w("xrstn")), "VSS",
+    items = ["run_b", (l("xrset"), "sl", w("xrset")), "rsm", (l("xrsen"), "pdb", w("xrsen")), "VSS",
+             (l("xpdn"), "PD", w("xpdn")), "b", (l("xrstn"), "yd", w("xrstn")), "VSS",
              (l("xsetn"), "xd", w("xsetn")), "a"]
-    x0 = middle - strip_length(items[:4]) - SD / 2
+    x0 = middle - strip_length(items[:8]) - SD / 2
+    if x0 < 0.4:
+        raise LayoutError(f"the clear strip starts {x0:.2f} um from the column's edge, under the VSS strap")
     rs, gs, _, high = stack(c, x0, low, items, 1, "nsdm")
-    pad_level = high + PAD_CLEAR
-    clear_pads = [gs[0] - 0.1, gs[1], gs[2] + 0.1]
-    for xg, item, px in zip(gs, [item for item in items if isinstance(item, tuple)], clear_pads):
-        gate_pad(xg, item[0], high, pad_level, px)
-        c.mcon(px, pad_level, flat=True)
-    c.box("npc", clear_pads[0] - 0.185, pad_level - 0.185, clear_pads[2] + 0.185, pad_level + 0.185)
-    for index in (0, 2):
+    # The gates are too close for a pad beside each. The sl gate is contacted low, off to the
+    # left over the run latch set, and the other pads clear the end of its poly.
+    set_level = low + max(w("xrset"), w("xrsen")) + 0.3
+    pad_level = max(high + PAD_CLEAR, set_level + 0.54)
+    pads = {"sl": gs[0] - 0.29, "pdb": gs[1] - 0.09, "PD": gs[2] - 0.1, "yd": gs[3], "xd": gs[4] + 0.1}
+    for xg, item, net in zip(gs, [item for item in items if isinstance(item, tuple)], pads):
+        level = set_level if net == "sl" else pad_level
+        gate_pad(xg, item[0], low + item[2], level, pads[net])
+        # pdb's contact stands upright, so that its met1 clears PD's via
+        c.mcon(pads[net], level, flat=net != "pdb")
+    c.box("npc", pads["sl"] - 0.185, set_level - 0.185, pads["sl"] + 0.185, set_level + 0.185)
+    c.box("npc", pads["pdb"] - 0.185, pad_level - 0.185, pads["xd"] + 0.185, pad_level + 0.185)
+    for index in (2, 4):
         c.box("li", rs[index] - 0.085, out.y0, rs[index] + 0.085, low + 0.3)
-    c.box("m1", clear_pads[0] - 0.3, pad_level - 0.145, clear_pads[0] + 0.115, pad_level + 0.145)
-    c.label("m1_label", clear_pads[0], pad_level, "PD")
+    c.label("m1_label", pads["PD"], pad_level, "PD")
 
     # a and b from the clear strip down to the latch, on met2 across the VSS rail
-    a_pins = [keep_a["y"], keep_b["a"][0], driver["a"][0], rs[3]]
-    b_pins = [keep_b["y"], keep_a["a"][0], rs[1]]
+    a_pins = [keep_a["y"], keep_b["a"][0], driver["a"][0], rs[5]]
+    b_pins = [keep_b["y"], keep_a["a"][0], rs[3]]
     for x in a_pins[:3]:
         c.mcon(x, level_a, flat=True)
     for x in b_pins[:2]:
@@ -561,39 +575,140 @@ def sa_latch(layout):
     bar(a_pins, level_a)
     bar(b_pins, level_b)
     drop = low + 0.25
-    for x, level in ((rs[3], level_a), (rs[1], level_b)):
+    for x, level in ((rs[5], level_a), (rs[3], level_b)):
         c.mcon(x, drop, flat=True)
         c.via(x, drop, flat=True)
         c.via(x, level, flat=True)
         c.wire("m2", x, level, x, drop, 0.14)
 
-    # detectors at the axis, SAE buffer at the edges, on VDDV
-    buffers = Row(c, 0.0, max(w("xsb1n"), w("xsb2n"), w("xixn"), w("xiyn")),
-                  max(w("xsb1p"), w("xsb2p"), w("xixp"), w("xiyp")))
-    buffers.y0 = pad_level + 0.55
+    # run_b, pdb and PD drop to the hold row on met2 through the output row, PD's line left of
+    # its pad to clear b's via
+    pd_line = rs[3] - 0.41
+    c.mcon(rs[0], drop, flat=True)
+    c.via(rs[0], drop, flat=True)
+    c.via(pads["pdb"], pad_level)
+    c.via(pd_line, pad_level)
+    c.box("m1", pd_line, pad_level - 0.13, pads["PD"], pad_level + 0.13)
+
+    # run latch, PD inverter and run clear
+    wide = max(l("xrbn"), l("xrbp"))
+    hold_b = hold.inverter(rs[0] - SD / 2 - (wide - l("xrbn")) / 2, w("xrbn"), w("xrbp"), l("xrbn"), l("xrbp"),
+                           level="a", mirror=True)
+    hold_a = hold.inverter(hold_b["end"] + DIFF_SPACE, w("xran"), w("xrap"), l("xran"), l("xrap"), level="b")
+    pd_inverter = hold.inverter(hold_a["end"] + DIFF_SPACE, w("xpdbn"), w("xpdbp"), l("xpdbn"), l("xpdbp"), level="b")
+    clear_x0 = pd_inverter["end"] + DIFF_SPACE
+    rc, gc, clear_end = hold.strip(clear_x0, hold.n_low, w("xrclr"), ["VSS", (l("xrclr"), "PD"), "run"])
+    if clear_end > PITCH - 0.25:
+        raise LayoutError(f"the hold row ends at {clear_end:.2f} um, too near the {PITCH} um column's edge")
+    hold.rails("VDD_AO")
+    hold_a_level, hold_b_level = hold.y(hold.pad_a), hold.y(hold.pad_b)
+    low_hold, high_hold = hold.y(hold.n_low + 0.21), hold.y(hold.p_low + 0.21)
+    hold.box("li", rc[0] - 0.085, 0, rc[0] + 0.085, hold.n_low + 0.3)
+    hold.box("li", rc[1] - 0.085, hold.n_low + 0.1, rc[1] + 0.085, hold.p_low + 0.3)
+    clear_pad = rc[1] - 0.36
+    hold.gate_pad(gc[0], l("xrclr"), hold.n_low + w("xrclr"), clear_pad, hold.pad_b)
+    # cross-coupling on met1, run on the lower pad line and run_b on the upper
+    for x, y in ((hold_b["a"][0], hold_a_level), (hold_a["y"], hold_a_level), (hold_b["y"], hold_b_level),
+                 (hold_a["a"][0], hold_b_level)):
+        c.mcon(x, y, flat=True)
+    bar([hold_b["a"][0], hold_a["y"]], hold_a_level)
+    bar([hold_b["y"], hold_a["a"][0]], hold_b_level)
+    # run_b lands on its drain. The other lines turn at three heights so that none crosses
+    # another, pdb low in the nfets, PD on the upper pad line and run high in the pfets.
+    c.via(hold_b["y"], hold_b_level, flat=True)
+    c.wire("m2", rs[0], hold_b_level, rs[0], drop, 0.14)
+    c.mcon(pd_inverter["y"], low_hold, flat=True)
+    c.via(pd_inverter["y"], low_hold, flat=True)
+    c.wire("m2", pads["pdb"], low_hold, pads["pdb"], pad_level, 0.14)
+    c.wire("m2", pads["pdb"], low_hold, pd_inverter["y"], low_hold, 0.14)
+    for x in (pd_inverter["a"][0], clear_pad):
+        c.mcon(x, hold_b_level, flat=True)
+        c.via(x, hold_b_level, flat=True)
+    c.wire("m2", pd_line, hold_b_level, pd_line, pad_level, 0.14)
+    c.wire("m2", pd_line, hold_b_level, clear_pad, hold_b_level, 0.14)
+    for x in (hold_a["y"], rc[1]):
+        c.mcon(x, high_hold, flat=True)
+        c.via(x, high_hold, flat=True)
+    c.wire("m2", hold_a["y"], high_hold, rc[1], high_hold, 0.14)
+
+    # first stage of the SAE buffer, a NAND of SAE and run, and the sl inverter, on VDDV under the
+    # buffer row, flipped to share its VSS rail
+    front = Row(c, 0.0, max(w("xsb1n"), w("xsbrn"), w("xsln")), max(w("xsb1p"), w("xsbrp"), w("xslp")), flip=True)
+    front.y0 = pad_level + 0.55 + front.rail
+    buffers = Row(c, 0.0, max(w("xsb2n"), w("xixn"), w("xiyn")), max(w("xsb2p"), w("xixp"), w("xiyp")))
+    buffers.y0 = front.y0
     wide_y = max(l("xiyn"), l("xiyp"))
     detect_y = buffers.inverter(middle - DIFF_SPACE / 2 - 2 * SD - wide_y, w("xiyn"), w("xiyp"), l("xiyn"), l("xiyp"),
                                 mirror=True)
     detect_x = buffers.inverter(middle + DIFF_SPACE / 2, w("xixn"), w("xixp"), l("xixn"), l("xixp"))
-    first = buffers.inverter(0.3, w("xsb1n"), w("xsb1p"), l("xsb1n"), l("xsb1p"))
     wide = max(l("xsb2n"), l("xsb2p"))
-    second = buffers.inverter(PITCH - 0.3 - 2 * SD - wide, w("xsb2n"), w("xsb2p"), l("xsb2n"), l("xsb2p"), level="a")
+    second = buffers.inverter(PITCH - 0.3 - 2 * SD - wide, w("xsb2n"), w("xsb2p"), l("xsb2n"), l("xsb2p"), level="a",
+                              mirror=True)
     buffers.rails("VDDV")
     up_a, up_b = buffers.y(buffers.pad_a), buffers.y(buffers.pad_b)
     top = buffers.y(buffers.rail)
     c.label("m1_label", 1.0, top, "VDDV")
     c.label("m1_label", 1.0, buffers.y0, "VSS")
-    c.label("m1_label", 1.0, 0.0, "VDD_AO")
-    x, y = first["a"]
-    c.mcon(x, y, flat=True)
-    c.box("m1", x - 0.115, y - 0.145, x + 0.115, y + 0.3)
-    c.label("m1_label", x, y, "SAE")
-    c.mcon(first["y"], up_a, flat=True)
+    c.label("m1_label", 1.0, hold.rail, "VDD_AO")
+
+    # saeb rises on met2 beside saei's via to the second inverter's input
+    saeb_line = second["y"] + 0.37
+    n_items = ["VSS", (l("xsbrn"), "run", w("xsbrn")), "sbm", (l("xsb1n"), "SAE", w("xsb1n")), "saeb"]
+    p_items = ["VDDV", (l("xsbrp"), "run", w("xsbrp")), "saeb", (l("xsb1p"), "SAE", w("xsb1p")), "VDDV"]
+    nand_x0 = saeb_line + SD / 2 - strip_length(n_items)
+    rn, gn, _ = front.strip(nand_x0, front.n_low, w("xsb1n"), n_items)
+    rp, gp, nand_end = front.strip(nand_x0, front.p_low, w("xsb1p"), p_items)
+    if nand_end > PITCH - 0.25:
+        raise LayoutError(f"the SAE NAND ends at {nand_end:.2f} um, too near the {PITCH} um column's edge")
+    # The run gates line up; the SAE pfet sits one diffusion step to the right of its nfet, so its
+    # gate joins on a wider bar between the strips.
+    front.gate_poly(gn[0], l("xsbrn"), front.n_low + w("xsbrn"), front.p_low)
+    front.box("poly", min(gn[1], gp[1]) - l("xsb1n") / 2, front.n_low + w("xsb1n") + ENDCAP,
+              max(gn[1], gp[1]) + l("xsb1p") / 2, front.p_low - ENDCAP)
+    run_pad, sae_pad = gn[0] - 0.06, rp[1] + 0.34
+    front.pad(run_pad, front.pad_a)
+    front.pad(sae_pad, front.pad_b)
+    front.box("li", rn[0] - 0.085, 0, rn[0] + 0.085, front.n_low + 0.3)
+    for x in (rp[0], rp[2]):
+        front.box("li", x - 0.085, front.p_low + 0.12, x + 0.085, front.rail)
+    front.box("li", rn[2] - 0.085, front.n_low + 0.1, rn[2] + 0.085, front.pad_a + 0.085)
+    front.box("li", rp[1] - 0.085, front.pad_a - 0.085, rn[2] + 0.085, front.pad_a + 0.085)
+    front.box("li", rp[1] - 0.085, front.pad_a - 0.085, rp[1] + 0.085, front.p_low + w("xsb1p") - 0.1)
+    wide = max(l("xsln"), l("xslp"))
+    sl_inverter = front.inverter(pads["sl"] - SD / 2 - (wide - l("xsln")) / 2, w("xsln"), w("xslp"), l("xsln"),
+                               l("xslp"), level="b", mirror=True)
+    if sl_inverter["end"] + DIFF_SPACE > nand_x0:
+        raise LayoutError("the sl inverter runs into the SAE NAND")
+    front.rails("VDDV")
+    c.box("m1", PITCH - STRAP, front.y(front.rail) - 0.24, PITCH, top + 0.24)
+
+    # SAE across the row on met1
+    front_b = front.y(front.pad_b)
+    for x in (sl_inverter["a"][0], sae_pad):
+        c.mcon(x, front_b, flat=True)
+    bar([sl_inverter["a"][0], sae_pad], front_b)
+    c.label("m1_label", sae_pad, front_b, "SAE")
+
+    # saeb up to the second inverter, sl down to its set pad, run up from the hold row
+    saeb_y = front.y(front.n_low + 0.25)
+    c.mcon(saeb_line, saeb_y, flat=True)
+    c.via(saeb_line, saeb_y, flat=True)
+    c.wire("m2", saeb_line, saeb_y, saeb_line, up_a, 0.14)
+    c.via(saeb_line, up_a, flat=True)
     c.mcon(second["a"][0], up_a, flat=True)
-    bar([first["y"], second["a"][0]], up_a)
-    # xd and yd leave the drains low in the row, under the saeb line
+    sl_y = front.y(front.p_low + 0.21)
+    c.mcon(sl_inverter["y"], sl_y, flat=True)
+    c.via(sl_inverter["y"], sl_y)
+    c.wire("m2", sl_inverter["y"], sl_y, pads["sl"], set_level, 0.14)
+    c.via(pads["sl"], set_level)
+    run_y = front.y(front.pad_a)
+    c.mcon(run_pad, run_y, flat=True)
+    c.via(run_pad, run_y, flat=True)
+    c.wire("m2", run_pad, high_hold, run_pad, run_y, 0.14)
+
+    # xd and yd leave the drains low in the row
     inside = buffers.y(buffers.n_low + 0.21)
-    for detector, pad in ((detect_x, clear_pads[2]), (detect_y, clear_pads[1])):
+    for detector, pad in ((detect_x, pads["xd"]), (detect_y, pads["yd"])):
         x = detector["y"]
         c.mcon(x, inside, flat=True)
         c.via(x, inside, flat=True)
@@ -798,7 +913,7 @@ def sa_latch(layout):
         c.box("licon", x, rail - 0.085, x + CUT, rail + 0.085)
         c.box("mcon", x, rail - 0.085, x + CUT, rail + 0.085)
         x += 0.36
-    c.box("m1", 0, out.y0 - 0.24, STRAP, rail + 0.24)
+    c.box("m1", 0, -0.24, STRAP, rail + 0.24)
     return c
 
 
