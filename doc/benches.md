@@ -33,14 +33,14 @@ A read in which no DOUT toggles has no time and does not count, so the data is c
 
 At ss, 105 °C the first cut of the column came out of the failed read 1 with read 2's data on every column of an earlier pattern (four alternating and four fixed columns), so read 2 was right with no DOUT toggling and the bench fell back to read 3. With columns 4 and 5 added, read 2 is timed.
 
-Every run also checks that no DOUT rises between release and the rise of SAE for read 1, whether the release lands in precharge, in develop or with SAE high. The first cut of the column fails this in every run, as its DOUT driver is enabled while VDDV is still low, so the bench gives no figure on it yet. The search itself ran to its end:
+Every run also checks that no DOUT rises between release and the rise of SAE for read 1, whether the release lands in precharge, in develop or with SAE high. The first cut of the column failed this in every run, as its DOUT driver was enabled while VDDV was still low. The present column drives DOUT from a set-reset latch on VDD_AO that PD clears, and holds the latch off after a release until SAE has been seen low, so a release with SAE high no longer fires the latch on the rising VDDV.
 
-| Corner | Latest release with read 1 right (ns) | Worst wake (ns) | DOUT before read 1 (V) |
-|---|---|---|---|
-| ss, 1.62 V, −40 °C | 5.973 | 7.86 | up to 1.13 |
-| ss, 1.62 V, 105 °C | 6.050 | 7.88 | up to 1.62 |
+| Corner | Worst wake (ns) |
+|---|---|
+| ss, 1.62 V, −40 °C | 7.31 |
+| ss, 1.62 V, 105 °C | 7.79 |
 
-The release is the time at which the PD source starts to fall. The worst wake is taken from the measures in the log of the last run, one `signoff sim` run at each temperature on the schematic, 3.1 CPU minutes for both. The first cut of the bench, with six fixed release times, reported 6.63 and 6.83 ns in the CI run of 2026-12-25.
+The release is the time at which the PD source starts to fall. These figures are from one `signoff sim signoff/klovis_sense.toml wake --corner ss` run with the core extracted (sa_latch and trim_array drawn, the other blocks on the schematic). The first cut of the bench, with six fixed release times, reported 6.63 and 6.83 ns on the first cut of the column, and missed the worst release.
 
 ## Macro
 
