@@ -16,7 +16,7 @@ xip3 sel_b3 SEL3 VDDV VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 
 * pair 0
 xnl0 BL0 SEL0 SL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, nearly off at a common mode near VDD
-xpl0 BL0 sel_b0 SL VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ carries the split, SL lags BL by under 50 ps at ss, -40 C
+xpl0 BL0 sel_b0 SL VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ carries the split and the pair's kickback, SL lags BL by under 50 ps at ss, -40 C
 xnr0 BLB0 SEL0 SLB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xnl0
 xpr0 BLB0 sel_b0 SLB VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as xpl0
 

@@ -41,7 +41,7 @@ First review
      - serious
      - Current-limited tail; the step is computed at every corner.
      - trim step at codes 0, +-1, +-8, +-15 at each corner (make trim-steps, results in the
-       trim step note; the step is 2.4 to 4.8 mV, outside 2.5 to 3.5 mV at four of five
+       trim step note; the step is 2.1 to 5.0 mV, outside 2.5 to 3.5 mV at four of five
        conditions); energy row
    * - 5
      - A resolve bench at codes +-15 with a fixed +-50 mV split can read wrong on a good

@@ -40,46 +40,63 @@ One column is shown; the macro repeats it eight times and shares PD, PRE_B, SEL,
 A calibration is requested with CAL_START while PD is low. The logic serves it only once PD has
 been seen low for WAKE_CYCLES CLK cycles (8 by default), so VDDV is up, and a request that comes
 earlier waits. During the search the integrator keeps PRE_B low, so the equalizers short every pair,
-and pulses SAE once each CLK, 2.6 ns after the rising edge, until CAL_DONE rises (18 cycles after
-the request at VOTES = 1). The codes survive power-down and are lost only with VDD_AO or RST_N.
+and pulses SAE once each CLK, 2.6 ns after the rising edge, until CAL_DONE rises (23 cycles after
+the registered request at VOTES = 1). The codes survive power-down and are lost only with VDD_AO or RST_N.
 The logic's timing and rules are in "Trim logic", under `doc/`.
+
+PD must be high while VDD_AO comes up, so that the output latches and the run latches start
+cleared. After PD falls, each column's latch stays off until it has seen SAE low once, so a read
+whose SAE is already high when PD falls is skipped and leaves DOUT low. The first read that
+counts is the next SAE.
 
 ## Results
 
-Every figure below comes from the schematic (the five leaf blocks as transistors with junction
-areas and estimated wire loads, no extracted layout yet), in the CI run of 2026-12-25 on a clean
-clone (`.ci/run`, which ends in `signoff run signoff/klovis_sense.toml`). The corners are tt (1.80 V,
-25 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 105 C, low), with VDD_AO
-equal to VDD unless a condition says otherwise.
+The figures below are from the CI run of 2026-12-25 on a clean clone (`.ci/run`, which ends in
+`signoff run` of both configurations in `signoff/`). sa_latch and trim_array are the drawn core,
+extracted with its wiring capacitance; power_gate, precharge_eq and column_mux are on the schematic
+with junction areas and estimated wire loads. signoff's table calls these runs "on the schematic"
+because three of the five blocks are not drawn. The corners are tt (1.80 V, 25 C), ss (1.62 V,
+-40 C, resistors and capacitors high) and ff (1.98 V, 105 C, low), with VDD_AO equal to VDD unless
+a condition says otherwise.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | Function: power-up, calibration of eight columns by trim_sar, 64 reads at 50 mV and 200 MHz | 64 correct | 64 | 64 | 64 | met |
-| Resolve delay, SAE to DOUT at trip +-50 mV, codes -15, 0, +15 | 1.2 ns, extracted core | 0.75 ns | 1.03 ns | 0.61 ns | met on the schematic; the drawn core is not built |
-| Untrimmed offset sigma, 30 mismatch samples | 15 mV | 8.23 mV | | | met |
-| Residual offset after trim at 25 C, worst of 30 samples | 4 mV | 2.03 mV | 1.73 mV | 2.22 mV | met |
-| Residual offset at -40 / 105 C with the 25 C code, worst of 30 samples | 7 mV | 2.08 / 1.98 mV | 2.03 / 2.47 mV | 2.86 / 2.37 mV | met |
-| Wake-up, PD release to the first correct read, ss at 1.62 V, -40 / 105 C | 8 ns | | 6.63 / 6.83 ns | | met |
+| Resolve delay, SAE to DOUT at trip +-50 mV, codes -15, 0, +15 | 1.2 ns | 0.749 ns | 1.091 ns | 0.601 ns | met |
+| Resolve delay at ss, 105 C (own row) | 1.2 ns | | 1.137 ns | | met |
+| Untrimmed offset sigma, 30 mismatch samples | 15 mV | 9.10 mV | | | met |
+| Residual offset after trim at 25 C, worst of 30 samples | 4 mV | 1.53 mV | 1.47 mV | 1.91 mV | met |
+| Residual offset at -40 / 105 C with the 25 C code, worst of 30 samples | 7 mV | 1.72 / 1.84 mV | 1.59 / 1.72 mV | 2.28 / 2.28 mV | met |
+| The same with the split forced near the ends of the trim range (own row) | 7 mV | 2.78 / 1.97 mV | 2.47 / 1.91 mV | 3.41 / 2.53 mV | met |
+| Wake-up, PD release to the first correct read, ss at 1.62 V, -40 / 105 C | 8 ns | | 7.31 / 7.79 ns | | met |
 | Power-down leakage of the eight gated columns, ff at 1.98 V, 105 C, VDD_AO 1.62 / 1.98 V | 500 nA | | | 7.24 / 7.24 nA | met |
-| Always-on current in power-down, same conditions | reported | | | 7.53 / 8.45 nA | printed by the leakage bench; see `signoff/pending` |
-| Read energy of one column, precharge of four pairs included | 400 fJ, extracted core | 503 fJ | | | not met (pending) |
-| Untrimmed offset sigma, stretch | 8 mV | 8.23 mV | | | not met (stretch, gates nothing) |
-| Resolve delay, stretch | 0.6 ns | 0.75 ns | 1.03 ns | 0.61 ns | not met (stretch, gates nothing) |
+| Always-on current in power-down, same conditions, without trim_sar's registers | reported | | | 44.6 / 66.1 nA | printed (stretch row, no bound) |
+| Always-on current while awake and idle, VDD 1.62 V, VDD_AO 1.98 V (own row) | 3200 nA | | | 50.8 nA | met |
+| Read energy of one column, precharge of four pairs included, worst of codes -15, 0, +15 | 400 fJ | 451.3 fJ | | | not met (pending) |
+| Untrimmed offset sigma, stretch | 8 mV | 9.10 mV | | | not met (stretch, gates nothing) |
+| Resolve delay, stretch | 0.6 ns | 0.749 ns | 1.091 ns | 0.601 ns | not met (stretch, gates nothing) |
 | Model against transistors on resolve delay | 15 % | | | | the model is not built (pending) |
 | Logic testbench failures (VOTES 1 and 3) and unknown outputs after reset | 0 | 0 and 0 | | | met |
-| trim_sar through the OpenROAD flow: route violations, slack at slow and fast | 0, >= 0 | 0 | +0.123 ns | +0.090 ns | met |
+| trim_sar through the OpenROAD flow: route violations, slack at slow and fast | 0, >= 0 | 0 | +0.105 ns | +0.068 ns | met |
 
-The read energy splits into 472 fJ from VDD, 29 fJ from VDD_AO and 3 fJ from the inputs. The
-latch with its trim array takes about 320 fJ of it and the precharge about 120 fJ, and the four
-attempts to bring it under 400 fJ are recorded in `doc/failures/`. The resolve delay and the read
-energy must still hold with the drawn core extracted, which is not built.
+The drawn core's own configuration (`signoff/core.toml`) passes DRC and LVS on both cells and
+gives a carry step (the trip step from code 7 to 8 over the mean step of codes 0 to 15) of 1.08
+to 1.16 steps at tt, ss and ff, within 0.5 to 1.5. Both configurations' planted faults are caught, except the missing SAE strap against
+the read energy row, which cannot be judged while that row is missed.
 
-Outside CI, from the make targets named in each note: the trim step is 2.4 to 4.8 mV a code across
-the corners and temperature ends (schematic, `make trim-steps`, plotted below), and 30 samples of
-one input pair give 4.43 mV of threshold mismatch against 4.42 mV from the sizing flow's law
+The read energy is 451.3 fJ on the extracted core; the same circuit on the schematic reads about
+380 fJ, so the core's wiring adds about 70 fJ. The attempts to bring it under 400 fJ are recorded in
+"Read energy over the specification's 400 fJ" under `doc/failures/`.
+
+Outside CI, from the make targets named in each note: the trim step is 2.1 to 5.0 mV a code across
+the corners and temperature ends (schematic, one `make trim-steps` run of 2026-12-25, plotted
+below), and 30 samples of one
+input pair give 4.43 mV of threshold mismatch against 4.42 mV from the sizing flow's law
 (schematic, `make pair-mismatch`).
 
 ![Trim transfer](doc/trim_transfer.png)
+
+![Drawn core](doc/core_layout.png)
 
 ## Running it
 
@@ -93,7 +110,7 @@ Two commands do all the set-up on a fresh machine of this kind:
 | Command | What it does |
 |---|---|
 | `make macro` | The main job: installs the Python packages, builds the logic image and runs the macro, eight columns and the trim logic, through power-up, calibration and 64 reads at tt |
-| `make check` | The tests: installs, builds, runs the unit and logic tests, then `signoff run signoff/klovis_sense.toml` whole, and prints the pending list |
+| `make check` | The tests: installs, builds, runs the unit and logic tests, then `signoff run` whole on `signoff/core.toml` (the drawn core) and `signoff/klovis_sense.toml` (the macro), and prints the pending list |
 
 `.ci/run` calls `make check`.
 
@@ -105,24 +122,34 @@ from the time stamps in its run folders.
 
 | Bench | What it runs | Runs | CPU (min) | Longest run (min) |
 |---|---|---|---|---|
-| macro | eight columns and trim_sar (d_cosim): power-up, calibration, 64 reads | 3 | 40.0 | 13.5 |
-| resolve | one column; trip split found by bisection at codes -15, 0, +15, then trip +-50 mV, both data | 3 | 4.3 | 1.5 |
-| offset | one column, untrimmed trip found by successive approximation, one mismatch sample a run | 30 | 6.3 | 0.3 |
-| trimmed | one column calibrated by trim_sar at VOTES = 1, then the residual trip | 90 | 63.6 | 1.0 |
-| drift | calibration at 25 C, then the held code at the row's temperature, same sample | 180 | 190.8 | 1.3 |
-| wake | eight columns, PD released at 0, 0.3, 1, 1.8, 2.7 and 4 ns into a cycle, VDDV from 0 V | 2 | 3.5 | 1.8 |
-| leakage | eight columns in power-down from 0 V, steady-window figures by `benches/leakage_window.py` | 2 | 0.6 | 0.4 |
-| energy | one column, four reads cycling SEL | 1 | 0.1 | 0.1 |
+| macro | eight columns and trim_sar (d_cosim): power-up, calibration, 64 reads | 3 | 16.7 | 5.9 |
+| resolve | one column; trip split found by bisection at codes -15, 0, +15, then trip +-50 mV, both data | 4 | 2.8 | 0.7 |
+| offset | one column, untrimmed trip found by successive approximation, one mismatch sample a run | 30 | 3.0 | 0.1 |
+| trimmed | one column calibrated by trim_sar at VOTES = 1, then the residual trip | 90 | 23.6 | 0.3 |
+| drift | calibration at 25 C, then the held code at the row's temperature, same sample | 180 | 66.9 | 0.4 |
+| drift_forced | as drift on a nominal column, split forced near both ends of the trim range | 6 | 5.9 | 1.0 |
+| wake | eight columns, release time found by bisection, VDDV from 0 V | 2 | 2.2 | 1.1 |
+| leakage | eight columns in power-down from 0 V, steady-window figures by `benches/leakage_window.py` | 2 | 0.4 | 0.2 |
+| awake | eight columns powered up and idle after two reads | 1 | 0.3 | 0.3 |
+| energy | one column, four reads cycling SEL, three codes | 1 | 0.1 | 0.1 |
 | logic | trim_sar testbenches and reset test in Icarus | 1 | 0.0 | 0.0 |
-| flow | trim_sar through the OpenROAD flow, route check and slack at slow and fast | 1 | 2.5 | 2.5 |
+| flow | trim_sar through the OpenROAD flow, route check and slack at slow and fast | 1 | 2.7 | 2.7 |
+| core | the drawn core alone, trip at codes 0 to 15 (signoff/core.toml) | 3 | 0.2 | 0.1 |
 
-The whole of `.ci/run` took 42 min wall and 315 CPU-min (`/usr/bin/time`), of which the
-sign-off's spec checks took 41 min and its planted faults 1 min. That is over the 30 minutes that
-CI aims at, and the drift row's 180 runs take 60 % of the CPU time.
+The whole of `.ci/run` took 22 min wall and 134 CPU-min (`/usr/bin/time`), of which the
+sign-off's spec checks took 17 min and its planted faults 3.6 min.
 
-Outside CI, `make size CORNER=ss` (the sizing flow, about 4 min), `make trim-steps`,
-`make pair-mismatch` and `make power-blocks` (the block benches of power_gate, precharge_eq and
-column_mux) write the results kept in `doc/`.
+Outside CI, these targets write the results kept in `doc/`:
+
+| Target | What it does |
+|---|---|
+| `make size CORNER=ss` | the sizing flow; it stops on budgets that cannot be met together, in about 4 min |
+| `make layout`, `make layout-png` | the drawn core into `build/layout/`, and its picture in `doc/` |
+| `make trim-steps` | trim step at codes 0, +-1, +-8, +-15 at each corner |
+| `make pair-mismatch` | 30 samples of one input pair |
+| `make power-blocks` | block benches of power_gate, precharge_eq and column_mux |
+| `make small-input` | resolve delay at 0.1 mV from the trip |
+| `make kickback` | precharge energy with the latch firing and with SAE held low |
 
 ## Layout of the tree
 
@@ -132,6 +159,7 @@ column_mux) write the results kept in `doc/`.
 | `rtl/` | `trim_sar.sv` and its d_cosim wrapper for ngspice |
 | `benches/` | one ngspice deck per row of the specification, block benches in `benches/blocks/`, and the scripts of the command benches |
 | `sizing/` | the sizing flow, `make size CORNER=ss` |
+| `layout/` | the drawn core's script (KLayout) and the picture's |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | design notes, the design review, characterisation results, and one note per design failure in `doc/failures/` |
 | `tests/` | unit tests, the logic benches, planted faults, and their inputs in `tests/cases/` |

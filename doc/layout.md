@@ -1,6 +1,6 @@
 # Drawn core
 
-The drawn core is one column's `sa_latch` and `trim_array`, 4.8 µm wide (four bitline pairs of the kit's 1.2 µm cell). `layout/core.py` places and wires both cells from the device sizes in `design/sa_latch.spice` and `design/trim_array.spice`, and `make layout` writes them to `build/layout/`. `make layout-png` redraws `doc/core_layout.png`, sa_latch on the left. Both cells pass DRC and LVS in `signoff run signoff/core.toml`, which also runs the core's carry-step row (`core_carry` is 1.19 steps) and the planted layout fault. sa_latch is 34.8 µm tall (167.0 µm²).
+The drawn core is one column's `sa_latch` and `trim_array`, 4.8 µm wide (four bitline pairs of the kit's 1.2 µm cell). `layout/core.py` places and wires both cells from the device sizes in `design/sa_latch.spice` and `design/trim_array.spice`, and `make layout` writes them to `build/layout/`. `make layout-png` redraws `doc/core_layout.png`, sa_latch on the left. Both cells pass DRC and LVS in `signoff run signoff/core.toml`, which also runs the core's carry-step row (`core_carry` is 1.08 to 1.16 steps at tt, ss and ff in the CI run of 2026-12-25) and the planted layout fault. sa_latch is 34.8 µm tall (about 168 µm²).
 
 ## sa_latch floorplan
 
@@ -63,7 +63,7 @@ Every device size is read from the block files. A finger taller than 1.0 µm (3.
 
 ## Extracted parasitics
 
-Wiring capacitance of each net from `signoff extract signoff/core.toml sa_latch trim_array` (extracted layout, tt), summed over its couplings. The previous floorplan had the SAE buffer's first stage as an inverter in the buffer row, no run latch and a 1.0 µm tail.
+Wiring capacitance of each net from `signoff extract signoff/core.toml sa_latch trim_array` (extracted layout, tt), summed over its couplings. The previous floorplan had the SAE buffer's first stage as an inverter in the buffer row, no run latch and a 1.0 µm tail. The "now" column was extracted with a 1.5 µm tail, before the block file went back to 1.0 µm, so the tail's own couplings are a little smaller in the drawn core as it stands.
 
 | Net | Previous (fF) | Now (fF) |
 |---|---|---|
@@ -115,8 +115,8 @@ From `signoff sim signoff/klovis_sense.toml resolve` (extracted core, worst of s
 | ss, 1.62 V, 105 °C | 1.131 | 1.028 | +3.1 | +5.00 |
 | ff, 1.98 V, 105 °C | 0.596 | 0.543 | +2.7 | +4.86 |
 
-The specification's limit is 1.2 ns (Binding rows). Most of the delay gain comes with the wider tail, since the schematic alone went from 0.585 to 0.520 ns at tt. The trip point at code 0 now lies between +4.5 and +5.1 mV at every corner, about 2 mV above the previous floorplan for the reason given under Matching, and still moves less than 0.6 mV with corner and temperature.
+The "now" columns were taken with a 1.5 µm tail. The block file has since gone back to the 1.0 µm tail, which the layout script folds the same way, and the CI run of 2026-12-25 gives 0.749, 1.091, 1.137 and 0.601 ns in the order of the table, against the specification's 1.2 ns. Most of the delay gain above came with the wider tail, since the schematic alone went from 0.585 to 0.520 ns at tt. The trip point at code 0 now lies between +4.5 and +5.1 mV at every corner, about 2 mV above the previous floorplan for the reason given under Matching, and still moves less than 0.6 mV with corner and temperature.
 
-`signoff sim signoff/klovis_sense.toml energy --corner tt` gives 458.9 fJ a read (extracted core), against 433.3 fJ with the previous floorplan (433.6 fJ when first measured) and the specification's 400 fJ. The schematic alone went from 369.4 to 386.7 fJ with the NAND, the run latch and the wider tail, so the wiring now adds 72.2 fJ, 8.4 fJ more than before. Of that, 5.7 fJ is on VDD (mostly sl, which switches on every read, and the longer xd and yd), 1.3 fJ on the inputs, where SAE now crosses the SAE gate row, and 1.3 fJ on VDD_AO.
+With the 1.5 µm tail, `signoff sim signoff/klovis_sense.toml energy --corner tt` gave 458.9 fJ a read (extracted core), against 433.3 fJ with the previous floorplan (433.6 fJ when first measured) and the specification's 400 fJ. The schematic alone went from 369.4 to 386.7 fJ with the NAND, the run latch and the wider tail, so the wiring now adds 72.2 fJ, 8.4 fJ more than before. Of that, 5.7 fJ is on VDD (mostly sl, which switches on every read, and the longer xd and yd), 1.3 fJ on the inputs, where SAE now crosses the SAE gate row, and 1.3 fJ on VDD_AO. With the 1.0 µm tail the CI run of 2026-12-25 gives 451.3 fJ.
 
-On the previous floorplan the latch's own VDDV charge, measured in the same deck through a zero-volt source in the latch's VDDV, was near 244 fJ a read. Its falling saei edge sets how long the reset pfets and the tail conduct together, and the saei variant above read 5 fJ lower, about 7 fJ for each femtofarad taken off saei. That is more than the smaller X, Y, TP and TQ save, so the SAE buffer's pull-down (xsb2n) is a better lever on the read energy than the core's wiring. These two figures were not measured again on this floorplan.
+On the previous floorplan the latch's own VDDV charge, measured in the same deck through a zero-volt source in the latch's VDDV, was near 244 fJ a read. Its falling saei edge sets how long the reset pfets and the tail conduct together, and the saei variant above read 5 fJ lower, about 7 fJ for each femtofarad taken off saei. That is more than the smaller X, Y, TP and TQ save, which pointed at the SAE buffer's pull-down (xsb2n). A schematic run with xsb2n at 1.26 µm in place of 0.63 µm read 5 fJ more, not less (see the read energy failure note), so that lever was not taken. The latch's VDDV charge was not measured again on this floorplan.
