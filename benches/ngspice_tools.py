@@ -9,6 +9,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"^\s*(error\b|Error\b|ERROR\b|Fatal\b)|Timestep too small|simulation\(s\) aborted|mismatched", re.M)
 RESCAP = {"tt": "res_typical__cap_typical", "ss": "res_high__cap_high", "ff": "res_low__cap_low"}
+PASSIVES = {"tt": "nom", "ss": "high", "ff": "low"}
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 
@@ -44,9 +45,9 @@ def kit_header(process, temp, vdd, vdd_ao, seed=None):
     kit = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
     if not kit.is_dir():
         raise BenchError(f"{kit} is missing")
-    rescap = RESCAP[process]
-    files = [f"continuous/parameters_fet_{process}.spice", "continuous/parameters_res_nom.spice",
-             "continuous/parameters_cap_nom.spice", "continuous/models_global.spice", "continuous/models_fet.spice",
+    rescap, passives = RESCAP[process], PASSIVES[process]
+    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{passives}.spice",
+             f"continuous/parameters_cap_{passives}.spice", "continuous/models_global.spice", "continuous/models_fet.spice",
              "continuous/models_bjt.spice", "continuous/models_diodes.spice", "continuous/models_resistors.spice",
              "continuous/models_capacitors.spice", f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
              f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]

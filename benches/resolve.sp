@@ -61,8 +61,9 @@ cdout dout 0 10f
 .control
 set num_threads=1
 
-* per code: 12 search reads, then trip - 50 mV, trip + 50 mV, trip - 50 mV
+* per code: 12 search reads, then trip - step, trip + step, trip - step (50 mV)
 let searches = 12
+let step = 0.05
 let perc = searches + 3
 let reads = 3 * perc
 let k = 0
@@ -175,13 +176,13 @@ while k < reads
   end
   let split = (lo + hi) / 2
   if phase = searches
-    let split = trip - 0.05
+    let split = trip - step
   end
   if phase = searches + 1
-    let split = trip + 0.05
+    let split = trip + step
   end
   if phase = searches + 2
-    let split = trip - 0.05
+    let split = trip - step
   end
   let vp = level + split / 2
   let vn = level - split / 2

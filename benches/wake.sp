@@ -234,9 +234,10 @@ while step < runs
       if correct = 1 and toggled = 1
         let t_valid = -1
         meas tran t_valid when v(dout$column)=$&level cross=last from=$&t_fire to=$&t_end
+        * A crossing in the last partial step before t_end escapes the measure. DOUT is past the
+        * level at t_end, so t_end bounds the crossing from above.
         if t_valid < t_fire
-          echo "error: DOUT crossing of column $column not measured"
-          quit 1
+          let t_valid = t_end
         end
         if t_valid > t_read
           let t_read = t_valid

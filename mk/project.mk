@@ -44,6 +44,21 @@ macro: setup
 trim-steps:
 	$(PYTHON) benches/trim_steps.py
 
+.PHONY: resolve-curve
+resolve-curve: layout
+	signoff extract signoff/core.toml sa_latch trim_array
+	$(PYTHON) benches/resolve_curve.py
+
+.PHONY: offset-histogram
+offset-histogram: layout
+	signoff sim signoff/klovis_sense.toml offset --corner tt -j 2 --out build/datasheet/offset
+	$(PYTHON) benches/offset_histogram.py build/datasheet/offset/spec/offset
+
+.PHONY: wake-waveform
+wake-waveform: layout
+	signoff sim signoff/klovis_sense.toml wake --corner ss --at temp=-40 -j 1 --out build/datasheet/wake
+	$(PYTHON) benches/wake_waveform.py build/datasheet/wake/spec/wake/ss_temp_-40.0
+
 .PHONY: pair-mismatch
 pair-mismatch:
 	$(PYTHON) benches/pair_mismatch.py
