@@ -11,6 +11,11 @@ LOGIC_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LOGIC_LIBERTY := $(LOGIC_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 LOGIC_MODELS := $(LOGIC_CELLS)/verilog/primitives.v $(LOGIC_CELLS)/verilog/sky130_fd_sc_hd.v
 
+# Transfer tables of one column at tt, ss and ff from the model, which the main testbench's
+# columns follow (trim_transfer_tt.txt and so on in this folder)
+LOGIC_TRANSFER ?= tests/cases/logic
+LOGIC_TABLES = $(foreach corner,tt ss ff,+transfer_$(corner)=$(LOGIC_TRANSFER)/trim_transfer_$(corner).txt)
+
 .PHONY: logic logic-test logic-report logic-read
 all: logic
 test: logic-test
@@ -48,12 +53,12 @@ LOGIC_IMAGES := $(LOGIC_BUILD)/trim_sar_tb_votes1.vvp $(LOGIC_BUILD)/trim_sar_tb
 
 # Each bench exits non-zero on a failure, so make stops on the first one.
 logic-test: logic-read $(LOGIC_IMAGES)
-	$(foreach image,$(LOGIC_IMAGES),$(VVP) -n $(image) &&) true
+	$(foreach image,$(LOGIC_IMAGES),$(VVP) -n $(image) $(LOGIC_TABLES) &&) true
 
 # For signoff: the benches print their counts and exit 0 unless one could not run.
 .PHONY: logic-report
 logic-report: logic-read $(LOGIC_IMAGES)
-	$(foreach image,$(LOGIC_IMAGES),$(VVP) -n $(image) +report &&) true
+	$(foreach image,$(LOGIC_IMAGES),$(VVP) -n $(image) +report $(LOGIC_TABLES) &&) true
 
 logic-read: $(LOGIC_RTL)
 	@mkdir -p $(LOGIC_BUILD)

@@ -5,7 +5,8 @@
 // and a bit stays set when the majority of the counted fires says the code is still too low.
 // DOUT goes straight into a register and is judged one edge later. CAL adds half a step in the
 // column, so the first code above the last low trial is the nearest code, and it is written
-// only once PD is known to have stayed low past the last sample.
+// only once PD is known to have stayed low past the last sample. The 40 code bits also form a
+// shift register (TRIM_SHIFT, TRIM_DI, TRIM_DO), and a shift always wins over a search.
 
 `timescale 1ns / 1ps
 
@@ -19,10 +20,13 @@ module trim_sar #(
     input  logic        CAL_START,
     input  logic        PD,
     input  logic [7:0]  DOUT,
+    input  logic        TRIM_SHIFT,
+    input  logic        TRIM_DI,
     output logic        CAL,
     output logic        CAL_DONE,
     output logic [7:0]  TS,
-    output logic [31:0] TM
+    output logic [31:0] TM,
+    output logic        TRIM_DO
 );
 
     if (VOTES < 1 || VOTES % 2 == 0 || IGNORED_FIRES < 1 || WAKE_CYCLES < 1) begin : bad_parameters
@@ -43,6 +47,8 @@ module trim_sar #(
     // edges after the decision.
     localparam int COMMIT_WAIT = 2;
 
+    localparam int CHAIN_BITS = 40;
+
     logic                        reset_meta_n, reset_n;
     logic                        pd_meta, pd_sync;
     logic [WAKE_BITS-1:0]        wake_count;
@@ -56,12 +62,19 @@ module trim_sar #(
     logic [7:0][4:0]             trial;
     logic [7:0]                  code_sign;
     logic [7:0][3:0]             code_magnitude;
+    logic                        shifting;
+    logic [5:0]                  shift_count;
+    logic [CHAIN_BITS-1:0]       chain, chain_shifted;
 
-    logic asked, ready, start;
+    logic asked, ready, start, write;
 
-    assign asked = cal_start_sample && !cal_start_last;
+    // A CAL_START registered at a shift edge is not a request. A shift edge also drops a
+    // pending request and takes priority over a start or a write below, so a search that was
+    // under way never writes over a load.
+    assign asked = cal_start_sample && !cal_start_last && !shifting;
     assign ready = wake_count == WAKE_BITS'(WAKE_CYCLES) && !pd_sync;
     assign start = (request || asked) && ready && !CAL && !settling;
+    assign write = settling && !pd_sync && settle_count == 1'(COMMIT_WAIT - 1);
 
     function automatic logic [4:0] sign_magnitude(input logic [4:0] u);
         return u[4] ? {1'b0, u[3:0]} : {1'b1, 4'(-u[3:0])};
@@ -118,7 +131,7 @@ module trim_sar #(
             request <= 1'b0;
         end else begin
             cal_start_last <= cal_start_sample;
-            if (start)
+            if (start || TRIM_SHIFT)
                 request <= 1'b0;
             else if (asked && !CAL && !settling)
                 request <= 1'b1;
@@ -136,6 +149,9 @@ module trim_sar #(
             slot <= '0;
             ones <= '0;
             trial <= '0;
+        end else if (TRIM_SHIFT) begin
+            CAL <= 1'b0;
+            settling <= 1'b0;
         end else if (start) begin
             CAL <= 1'b1;
             probe <= 5'b10000;
@@ -176,18 +192,40 @@ module trim_sar #(
         end
     end
 
-    // Code registers
+    // Serial chain over the code registers, column 0 at the TRIM_DO end and each column's
+    // sign ahead of its magnitude, MSB first. A bit shifted in leaves first on a later shift.
+    for (genvar c = 0; c < 8; c++) begin : link
+        assign chain[CHAIN_BITS - 1 - 5*c -: 5] = {code_sign[c], code_magnitude[c]};
+    end
+    assign chain_shifted = {chain[CHAIN_BITS-2:0], TRIM_DI};
+    assign TRIM_DO = chain[CHAIN_BITS-1];
+
+    // Code registers. CAL_DONE is low while the chain shifts, and rises again one edge after a
+    // shift only when the shifts since the last write add up to whole codes.
     always_ff @(posedge CLK or negedge reset_n) begin
         if (!reset_n) begin
             CAL_DONE <= 1'b0;
             code_sign <= '0;
             code_magnitude <= '0;
-        end else if (start) begin
-            CAL_DONE <= 1'b0;
-        end else if (settling && !pd_sync && settle_count == 1'(COMMIT_WAIT - 1)) begin
-            CAL_DONE <= 1'b1;
-            for (int c = 0; c < 8; c++)
-                {code_sign[c], code_magnitude[c]} <= sign_magnitude(rounded(trial[c]));
+            shifting <= 1'b0;
+            shift_count <= '0;
+        end else begin
+            shifting <= TRIM_SHIFT;
+            if (TRIM_SHIFT) begin
+                CAL_DONE <= 1'b0;
+                shift_count <= shift_count == 6'(CHAIN_BITS - 1) ? '0 : shift_count + 1'b1;
+                for (int c = 0; c < 8; c++)
+                    {code_sign[c], code_magnitude[c]} <= chain_shifted[CHAIN_BITS - 1 - 5*c -: 5];
+            end else if (start) begin
+                CAL_DONE <= 1'b0;
+            end else if (write) begin
+                CAL_DONE <= 1'b1;
+                shift_count <= '0;
+                for (int c = 0; c < 8; c++)
+                    {code_sign[c], code_magnitude[c]} <= sign_magnitude(rounded(trial[c]));
+            end else if (shifting && shift_count == '0) begin
+                CAL_DONE <= 1'b1;
+            end
         end
     end
 

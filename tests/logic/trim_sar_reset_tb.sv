@@ -12,9 +12,12 @@ module trim_sar_reset_tb;
     logic        CAL_START;
     logic        PD;
     logic [7:0]  DOUT;
+    logic        TRIM_SHIFT;
+    logic        TRIM_DI;
     logic        CAL, CAL_DONE;
     logic [7:0]  TS;
     logic [31:0] TM;
+    logic        TRIM_DO;
 
     trim_sar dut (.*);
 
@@ -32,14 +35,14 @@ module trim_sar_reset_tb;
     end
 
     task automatic sample(input string where);
-        logic [41:0] outputs = {CAL, CAL_DONE, TS, TM};
+        logic [42:0] outputs = {CAL, CAL_DONE, TS, TM, TRIM_DO};
         int unknown = 0;
-        for (int i = 0; i < 42; i++)
+        for (int i = 0; i < 43; i++)
             if (outputs[i] === 1'bx || outputs[i] === 1'bz)
                 unknown++;
         if (unknown != 0)
-            $display("%0d unknown output bits at %0.3f ns (%s): CAL %b CAL_DONE %b TS %b TM %b",
-                     unknown, $realtime, where, CAL, CAL_DONE, TS, TM);
+            $display("%0d unknown output bits at %0.3f ns (%s): CAL %b CAL_DONE %b TS %b TM %b TRIM_DO %b",
+                     unknown, $realtime, where, CAL, CAL_DONE, TS, TM, TRIM_DO);
         unknown_outputs += unknown;
         samples++;
     endtask
@@ -55,7 +58,7 @@ module trim_sar_reset_tb;
     // Also catch a change between samples
     bit watching = 1'b0;
 
-    always @(CAL or CAL_DONE or TS or TM)
+    always @(CAL or CAL_DONE or TS or TM or TRIM_DO)
         if (watching)
             #0 sample("change");
 
@@ -74,6 +77,8 @@ module trim_sar_reset_tb;
         CAL_START = 1'bx;
         PD = 1'bx;
         DOUT = 8'hxx;
+        TRIM_SHIFT = 1'bx;
+        TRIM_DI = 1'bx;
         #0.1 RST_N = 1'b0;
         watching = 1'b1;
         #0.1 sample("reset, before the first clock edge");
@@ -83,6 +88,8 @@ module trim_sar_reset_tb;
         PD = 1'b1;
         CAL_START = 1'b0;
         DOUT = 8'h00;
+        TRIM_SHIFT = 1'b0;
+        TRIM_DI = 1'b0;
         sample_cycles(2, "reset, inputs known");
         RST_N = 1'b1;
         sample_cycles(10, "after reset, powered down");
@@ -92,6 +99,23 @@ module trim_sar_reset_tb;
         sample_cycles(1, "request");
         CAL_START = 1'b0;
         sample_cycles(22, "calibration");
+
+        // The codes out and a pattern in, then a shift that cuts a search short
+        TRIM_SHIFT = 1'b1;
+        for (int k = 0; k < 40; k++) begin
+            TRIM_DI = k % 3 == 1;
+            sample_cycles(1, "shift");
+        end
+        TRIM_SHIFT = 1'b0;
+        sample_cycles(2, "after a shift");
+        CAL_START = 1'b1;
+        sample_cycles(1, "request");
+        CAL_START = 1'b0;
+        sample_cycles(6, "search");
+        TRIM_SHIFT = 1'b1;
+        sample_cycles(40, "shift during a search");
+        TRIM_SHIFT = 1'b0;
+        sample_cycles(2, "after a shift");
 
         // Reset in the middle of a search, with the inputs going unknown at the same time
         CAL_START = 1'b1;
@@ -103,8 +127,27 @@ module trim_sar_reset_tb;
         PD = 1'bx;
         CAL_START = 1'bx;
         DOUT = 8'hxx;
+        TRIM_SHIFT = 1'bx;
+        TRIM_DI = 1'bx;
         #0.1 sample("reset during a search");
         sample_cycles(4, "reset during a search");
+
+        // Reset in the middle of a shift
+        PD = 1'b0;
+        CAL_START = 1'b0;
+        DOUT = 8'h00;
+        TRIM_SHIFT = 1'b0;
+        TRIM_DI = 1'b1;
+        RST_N = 1'b1;
+        sample_cycles(3, "after reset");
+        TRIM_SHIFT = 1'b1;
+        sample_cycles(9, "shift");
+        #1.3;
+        RST_N = 1'b0;
+        TRIM_SHIFT = 1'bx;
+        TRIM_DI = 1'bx;
+        #0.1 sample("reset during a shift");
+        sample_cycles(4, "reset during a shift");
 
 `ifdef GATES
         $display("trim_sar_reset_tb on the gate netlist took %0d samples", samples);

@@ -20,9 +20,12 @@ module trim_sar_tb;
     logic        CAL_START = 1'b0;
     logic        PD = 1'b1;
     logic [7:0]  DOUT;
+    logic        TRIM_SHIFT = 1'b0;
+    logic        TRIM_DI = 1'b0;
     logic        CAL, CAL_DONE;
     logic [7:0]  TS;
     logic [31:0] TM;
+    logic        TRIM_DO;
 
     trim_sar #(.VOTES(VOTES), .IGNORED_FIRES(IGNORED_FIRES), .WAKE_CYCLES(WAKE_CYCLES)) dut (.*);
 
@@ -51,12 +54,15 @@ module trim_sar_tb;
         return $rtoi($floor(t / PERIOD + 1e-6));
     endfunction
 
-    // Column model. A fire less than SETTLE after the trim code changed reads at random,
-    // because the trim array has not finished decoding the new code. DOUT follows SAE by
-    // resolve, which a test may set past the next edge.
+    // Column model. A column reads DOUT = 1 when 0 > trip + trim(v), plus the half unit
+    // cal(v) while CAL is high, with trim and cal in mV for each code v from -15 to 15. A fire
+    // less than SETTLE after the trim code changed reads at random, because the trim array has
+    // not finished decoding the new code. DOUT follows SAE by resolve, which a test may set
+    // past the next edge.
     real        resolve = RESOLVE;
     real        trip[8];
-    real        step[8];
+    real        trim_of[8][31];
+    real        cal_of[8][31];
     bit         noisy = 1'b0;
     real        code_time = 0.0;
     int         settled_fires = 0;
@@ -65,6 +71,10 @@ module trim_sar_tb;
 
     function automatic int code(input int c);
         return TS[c] ? -int'(TM[4*c +: 4]) : int'(TM[4*c +: 4]);
+    endfunction
+
+    function automatic real threshold(input int c, input int v, input bit half);
+        return trip[c] + trim_of[c][v + 15] + (half ? cal_of[c][v + 15] : 0.0);
     endfunction
 
     always @(CAL or TS or TM) begin
@@ -83,7 +93,7 @@ module trim_sar_tb;
             if (PD || !settled)
                 decision[c] = $random(seed);
             else
-                decision[c] = 0.0 > trip[c] + code(c) * step[c] + (CAL ? step[c] / 2 : 0.0);
+                decision[c] = 0.0 > threshold(c, code(c), CAL);
             // One wrong fire in every VOTES settled ones, a different one for each column
             if (noisy && CAL && settled && (settled_fires - 1) % VOTES == c % VOTES)
                 decision[c] = !decision[c];
@@ -116,25 +126,114 @@ module trim_sar_tb;
     end
 
     // Icarus 13 gives $isunknown of a concatenation as 1 for known bits, so we test the XOR.
-    always @(CAL or CAL_DONE or TS or TM)
+    always @(CAL or CAL_DONE or TS or TM or TRIM_DO)
         if (out_of_reset)
-            check(^{CAL, CAL_DONE, TS, TM} !== 1'bx, "unknown output");
+            check(^{CAL, CAL_DONE, TS, TM, TRIM_DO} !== 1'bx, "unknown output");
 
-    // Offsets and expected codes
-    function automatic int nearest(input real offset, input real unit);
-        int v;
-        v = $rtoi($floor(-offset / unit + 0.5));
-        return v > 15 ? 15 : v < -15 ? -15 : v;
+    // Transfer tables of the column at tt, ss and ff, written by the model. Each holds the
+    // codes -15 to 15 in order with trim_mv and cal_mv, and trim_mv(0) = 0.
+    string corners[3] = '{"tt", "ss", "ff"};
+    real   table_trim[3][31];
+    real   table_cal[3][31];
+    bit    table_read[3];
+
+    task automatic read_table(input int t);
+        string path, line, title, extra;
+        int    file, fields, number, count = 0, line_number = 0;
+        real   trim_mv, cal_mv;
+        bit    garbled = 1'b0;
+
+        title = {"# Trim transfer of one column at ", corners[t]};
+        if (!$value$plusargs({"transfer_", corners[t], "=%s"}, path))
+            path = {"tests/cases/logic/trim_transfer_", corners[t], ".txt"};
+        table_read[t] = 1'b0;
+        file = $fopen(path, "r");
+        if (file == 0) begin
+            check(1'b0, $sformatf("transfer table %s is missing", path));
+            return;
+        end
+        while (!garbled && $fgets(line, file) > 0) begin
+            line_number++;
+            if (line_number == 1 && line.substr(0, title.len() - 1) != title) begin
+                check(1'b0, $sformatf("%s does not begin with \"%s\"", path, title));
+                garbled = 1'b1;
+            end else if (line[0] != "#") begin
+                fields = $sscanf(line, "%d %f %f %s", number, trim_mv, cal_mv, extra);
+                if (fields == -1)
+                    continue;
+                if (fields != 3 || count > 30 || number != count - 15 || trim_mv != trim_mv || cal_mv != cal_mv
+                    || trim_mv > 1e3 || trim_mv < -1e3 || cal_mv > 1e3 || cal_mv < -1e3) begin
+                    check(1'b0, $sformatf("%s line %0d is not code %0d with trim_mv and cal_mv", path, line_number, count - 15));
+                    garbled = 1'b1;
+                end else begin
+                    table_trim[t][count] = trim_mv;
+                    table_cal[t][count] = cal_mv;
+                    count++;
+                end
+            end
+        end
+        $fclose(file);
+        if (garbled)
+            return;
+        if (count != 31) begin
+            check(1'b0, $sformatf("%s holds %0d codes, not 31", path, count));
+            return;
+        end
+        if (table_trim[t][15] != 0.0) begin
+            check(1'b0, $sformatf("%s gives trim_mv %g at code 0", path, table_trim[t][15]));
+            return;
+        end
+        table_read[t] = 1'b1;
+        $display("transfer table %s: step %0.3f mV at code 0, %0.3f and %0.3f mV at the ends", path,
+                 table_trim[t][16] - table_trim[t][15], table_trim[t][1] - table_trim[t][0],
+                 table_trim[t][30] - table_trim[t][29]);
+    endtask
+
+    // Offset of the table at x codes, interpolated on the local step and carried on with the
+    // end step beyond +-15
+    function automatic real transfer_at(input int t, input real x);
+        int  low = $rtoi($floor(x));
+        real fraction;
+        low = low > 14 ? 14 : low < -15 ? -15 : low;
+        fraction = x - low;
+        return table_trim[t][low + 15] + fraction * (table_trim[t][low + 16] - table_trim[t][low + 15]);
     endfunction
 
     task automatic set_column(input int c, input real offset, input real unit);
         trip[c] = offset;
-        step[c] = unit;
+        for (int v = -15; v <= 15; v++) begin
+            trim_of[c][v + 15] = v * unit;
+            cal_of[c][v + 15] = unit / 2;
+        end
     endtask
+
+    // Column c on table t, with an untrimmed offset that takes x codes to cancel
+    task automatic set_table_column(input int c, input int t, input real x);
+        trip[c] = -transfer_at(t, x);
+        for (int i = 0; i < 31; i++) begin
+            trim_of[c][i] = table_trim[t][i];
+            cal_of[c][i] = table_cal[t][i];
+        end
+    endtask
+
+    // Code that a correct search gives, a bisection over u = v + 16 in which u = 0 reads 1 and
+    // u = 32 reads 0, clipped to u = 31
+    function automatic int searched(input int c);
+        int low = 0, high = 32, middle;
+        while (high - low > 1) begin
+            middle = (low + high) / 2;
+            if (0.0 > threshold(c, middle - 16, 1'b1))
+                low = middle;
+            else
+                high = middle;
+        end
+        return (high > 31 ? 31 : high) - 16;
+    endfunction
 
     // Two sets of target codes, A and B, offset by a fraction of a step
     int set_a[8] = '{-7, 3, 12, -15, 0, 5, -2, 9};
     int set_b[8] = '{4, -9, 0, 15, -6, 11, 2, -13};
+    int set_c[8] = '{1, -2, 4, -8, 15, -15, 6, -9};
     int kept[8];
 
     task automatic set_codes(input bit use_b, input real fraction, input real unit);
@@ -142,16 +241,22 @@ module trim_sar_tb;
             set_column(c, (-(use_b ? set_b[c] : set_a[c]) + (c % 2 ? fraction : -fraction)) * unit, unit);
     endtask
 
+    // The code must equal the search's, and the residual trip + trim(v) must lie where the code
+    // reads 0 and the code below reads 1 with the half unit, between -cal(v) and the local
+    // step trim(v) - trim(v - 1) less cal(v - 1).
     task automatic check_codes(input string what);
         for (int c = 0; c < 8; c++) begin
-            int want = nearest(trip[c], step[c]);
-            real residual = trip[c] + code(c) * step[c];
-            check(code(c) == want,
-                  $sformatf("%s: column %0d has code %0d, not %0d (offset %0.3f mV, step %0.3f mV)",
-                            what, c, code(c), want, trip[c], step[c]));
-            if (want > -15 && want < 15)
-                check(residual <= step[c] / 2 && residual >= -step[c] / 2,
-                      $sformatf("%s: column %0d residual %0.3f mV", what, c, residual));
+            int  v = code(c);
+            int  want = searched(c);
+            real residual = trip[c] + trim_of[c][v + 15];
+            check(v == want, $sformatf("%s: column %0d has code %0d, not %0d (offset %0.3f mV)", what, c, v, want, trip[c]));
+            if (v < 15)
+                check(residual >= -cal_of[c][v + 15],
+                      $sformatf("%s: column %0d residual %0.3f mV below -cal %0.3f mV", what, c, residual, cal_of[c][v + 15]));
+            if (v > -15)
+                check(residual < trim_of[c][v + 15] - trim_of[c][v + 14] - cal_of[c][v + 14],
+                      $sformatf("%s: column %0d residual %0.3f mV over the step %0.3f mV less cal %0.3f mV", what, c,
+                                residual, trim_of[c][v + 15] - trim_of[c][v + 14], cal_of[c][v + 14]));
         end
     endtask
 
@@ -429,17 +534,280 @@ module trim_sar_tb;
         calibrate(1'b1, "after reset during a search");
     endtask
 
+    // Every k from 0 to 15 at k + 0.1 and k + 0.9 codes of the table, both signs, then the
+    // ends of the range, which must clip
+    task automatic test_table(input int t);
+        real beyond[8] = '{20.0, -20.0, 40.0, -40.0, 15.4, -15.4, 15.6, -15.6};
+        for (int search = 0; search < 8; search++) begin
+            for (int c = 0; c < 8; c++) begin
+                int  index = 8 * search + c;
+                real x = index / 4 + (index % 2 ? 0.9 : 0.1);
+                set_table_column(c, t, index / 2 % 2 ? -x : x);
+            end
+            calibrate(1'b1, $sformatf("table %s, search %0d", corners[t], search));
+        end
+        for (int c = 0; c < 8; c++)
+            set_table_column(c, t, beyond[c]);
+        calibrate(1'b1, $sformatf("table %s, beyond the range", corners[t]));
+        check(code(0) == 15 && code(1) == -15 && code(2) == 15 && code(3) == -15,
+              $sformatf("table %s: codes beyond the range do not clip to the rails", corners[t]));
+    endtask
+
+    // Serial chain. Bit k of a stream leaves TRIM_DO at the k-th shift: k = 5c is the sign of
+    // column c, and k = 5c + 1 to 5c + 4 are TM[4c+3] down to TM[4c]. Bits enter in the same order.
+    function automatic logic [39:0] stream_of(input logic [7:0] sign, input logic [31:0] magnitude);
+        logic [39:0] bits;
+        for (int c = 0; c < 8; c++) begin
+            bits[5*c] = sign[c];
+            for (int b = 0; b < 4; b++)
+                bits[5*c + 1 + b] = magnitude[4*c + 3 - b];
+        end
+        return bits;
+    endfunction
+
+    // Codes of set A, B or C, or those that a correct search gives on the present columns
+    typedef enum {SET_A, SET_B, SET_C, SEARCHED} code_set;
+
+    function automatic int code_of(input code_set which, input int c);
+        case (which)
+            SET_A: return set_a[c];
+            SET_B: return set_b[c];
+            SET_C: return set_c[c];
+            default: return searched(c);
+        endcase
+    endfunction
+
+    function automatic logic [39:0] stream_of_codes(input code_set which);
+        logic [7:0]  sign;
+        logic [31:0] magnitude;
+        for (int c = 0; c < 8; c++) begin
+            int v = code_of(which, c);
+            sign[c] = v < 0;
+            magnitude[4*c +: 4] = v < 0 ? -v : v;
+        end
+        return stream_of(sign, magnitude);
+    endfunction
+
+    function automatic logic [39:0] reversed(input logic [39:0] bits);
+        for (int k = 0; k < 40; k++)
+            reversed[k] = bits[39 - k];
+    endfunction
+
+    // count shifts from 1 ns after an edge, bit k of bits (or TRIM_DO, to recirculate) entering
+    // at the k-th. TRIM_DO must show the next bit of the stream before each shift, and TS and TM
+    // the shifted stream after it, with CAL and CAL_DONE low.
+    task automatic shift(input int count, input logic [39:0] present, input logic [79:0] bits, input bit recirculate,
+                         input string what, output logic [39:0] after);
+        after = present;
+        for (int k = 0; k < count; k++) begin
+            check(TRIM_DO === after[0], $sformatf("%s: TRIM_DO %b before shift %0d, not %b", what, TRIM_DO, k, after[0]));
+            TRIM_SHIFT = 1'b1;
+            TRIM_DI = recirculate ? TRIM_DO : bits[k];
+            after = {TRIM_DI, after[39:1]};
+            wait_edges(1);
+            check(CAL === 1'b0 && CAL_DONE === 1'b0, $sformatf("%s: CAL %b and CAL_DONE %b after shift %0d", what, CAL, CAL_DONE, k));
+            check(stream_of(TS, TM) === after, $sformatf("%s: TS and TM after shift %0d are %h, not %h", what, k,
+                                                         stream_of(TS, TM), after));
+        end
+        TRIM_SHIFT = 1'b0;
+        TRIM_DI = 1'b1;
+    endtask
+
+    task automatic load(input logic [39:0] bits, input string what);
+        logic [39:0] after;
+        int          dones = done_rises;
+        shift(40, stream_of(TS, TM), {40'b0, bits}, 1'b0, what, after);
+        wait_edges(1);
+        check(CAL_DONE && done_rises == dones + 1 && done_rise_edges[$] == edge_of($realtime),
+              $sformatf("%s: CAL_DONE did not rise at the edge after the last shift", what));
+    endtask
+
+    task automatic test_chain_read_and_load();
+        logic [39:0] after;
+        int          dones;
+
+        // Codes of a search out, set B in
+        set_codes(1'b0, 0.3, 3.0);
+        calibrate(1'b1, "search before a read-out");
+        dones = done_rises;
+        shift(40, stream_of_codes(SET_A), {40'b0, stream_of_codes(SET_B)}, 1'b0, "read-out of set A", after);
+        wait_edges(1);
+        check(CAL_DONE && done_rises == dones + 1, "read-out of set A: CAL_DONE did not rise after the shift");
+        for (int c = 0; c < 8; c++)
+            check(code(c) == set_b[c], $sformatf("set B loaded: column %0d has code %0d, not %0d", c, code(c), set_b[c]));
+
+        // A load and its read-back, which recirculates, in both orders of the same bits
+        for (int order = 0; order < 2; order++) begin
+            logic [39:0] bits = order ? reversed(stream_of_codes(SET_C)) : stream_of_codes(SET_C);
+            load(bits, $sformatf("load of set C, order %0d", order));
+            if (order == 0)
+                for (int c = 0; c < 8; c++)
+                    check(code(c) == set_c[c], $sformatf("set C loaded: column %0d has code %0d, not %0d", c, code(c), set_c[c]));
+            dones = done_rises;
+            shift(40, bits, 80'b0, 1'b1, $sformatf("read-back of set C, order %0d", order), after);
+            wait_edges(1);
+            check(stream_of(TS, TM) === bits && CAL_DONE && done_rises == dones + 1,
+                  $sformatf("read-back of set C, order %0d: codes or CAL_DONE not restored", order));
+        end
+
+        // Walking one and walking zero, with the bit named by its port
+        for (int level = 0; level < 2; level++)
+            for (int k = 0; k < 40; k++) begin
+                logic [39:0] bits = level ? ~(40'b1 << k) : 40'b1 << k;
+                logic [7:0]  sign = {8{level[0]}};
+                logic [31:0] magnitude = {32{level[0]}};
+                load(bits, $sformatf("walking %0d at bit %0d", level ^ 1, k));
+                if (k % 5 == 0)
+                    sign[k / 5] = !level[0];
+                else
+                    magnitude[4 * (k / 5) + 4 - k % 5] = !level[0];
+                check(TS === sign && TM === magnitude,
+                      $sformatf("walking %0d at bit %0d: TS %b TM %b", level ^ 1, k, TS, TM));
+            end
+        set_codes(1'b0, 0.3, 3.0);
+    endtask
+
+    // A shift in parts leaves CAL_DONE low until the parts add up to whole codes
+    task automatic test_chain_parts();
+        logic [39:0] bits = stream_of_codes(SET_B);
+        logic [39:0] after;
+        int          dones;
+
+        load(stream_of_codes(SET_A), "set A before a shift in parts");
+        dones = done_rises;
+        shift(17, stream_of(TS, TM), {40'b0, bits}, 1'b0, "first 17 bits", after);
+        wait_edges(6);
+        check(!CAL_DONE && stream_of(TS, TM) === after, "CAL_DONE high or codes moved after 17 bits");
+        shift(23, after, {57'b0, bits[39:17]}, 1'b0, "last 23 bits", after);
+        wait_edges(1);
+        check(CAL_DONE && done_rises == dones + 1 && stream_of(TS, TM) === bits, "no CAL_DONE after 17 and 23 bits");
+
+        shift(39, bits, 80'b0, 1'b1, "39 bits", after);
+        wait_edges(3);
+        check(!CAL_DONE, "CAL_DONE high after 39 bits");
+        shift(1, after, 80'b0, 1'b1, "40th bit", after);
+        wait_edges(1);
+        check(CAL_DONE && stream_of(TS, TM) === bits, "no CAL_DONE after 39 and 1 bits");
+
+        shift(80, bits, {stream_of_codes(SET_C), stream_of_codes(SET_A)}, 1'b0, "80 bits", after);
+        wait_edges(1);
+        check(CAL_DONE && stream_of(TS, TM) === stream_of_codes(SET_C), "no CAL_DONE after 80 bits");
+
+        // TRIM_DI is ignored with TRIM_SHIFT low
+        repeat (20) begin
+            TRIM_DI = !TRIM_DI;
+            wait_edges(1);
+        end
+        check(CAL_DONE && stream_of(TS, TM) === stream_of_codes(SET_C), "TRIM_DI moved the codes with TRIM_SHIFT low");
+    endtask
+
+    // A load whose first shift is at edge S + offset, S being the edge where the search starts.
+    // Up to the write edge the shift abandons the search and the loaded codes stand. One edge
+    // later the search has written its codes and the load replaces them.
+    task automatic test_shift_during_search(input int offset);
+        logic [39:0] after, present;
+        logic [39:0] bits = stream_of_codes(code_set'(offset % 2 ? SET_B : SET_C));
+        int          rises = cal_rises;
+        int          dones = done_rises;
+        int          start_edge = edge_of($realtime) + 2;
+        string       what = $sformatf("load from %0d edges after the search start", offset);
+
+        set_codes(1'b0, 0.3, 3.0);
+        present = offset > DONE_CYCLES ? stream_of_codes(SEARCHED) : stream_of(TS, TM);
+        CAL_START = 1'b1;
+        wait_edges(1);
+        CAL_START = 1'b0;
+        wait_until(start_edge + offset - 1);
+        shift(40, present, {40'b0, bits}, 1'b0, what, after);
+        if (offset >= 1 && offset <= SEARCH_CYCLES)
+            check(edge_of(cal_fall_time) == start_edge + offset,
+                  $sformatf("%s: CAL fell at edge %0d, not %0d", what, edge_of(cal_fall_time), start_edge + offset));
+        wait_edges(DONE_CYCLES + 4);
+        check(cal_rises == rises + (offset >= 1 ? 1 : 0), $sformatf("%s: %0d searches", what, cal_rises - rises));
+        check(done_rises == dones + (offset > DONE_CYCLES ? 2 : 1),
+              $sformatf("%s: CAL_DONE rose %0d times", what, done_rises - dones));
+        check(CAL_DONE && !CAL && stream_of(TS, TM) === bits, $sformatf("%s: loaded codes not kept", what));
+    endtask
+
+    // A request pending at a shift is dropped, a CAL_START registered at a shift edge is
+    // ignored, and one registered at the edge after the shift is served.
+    task automatic test_requests_around_shift();
+        logic [39:0] after;
+        int          rises;
+        int          start_edge;
+
+        set_codes(1'b1, 0.3, 3.0);
+        power_down(2);
+        CAL_START = 1'b1;
+        wait_edges(1);
+        CAL_START = 1'b0;
+        wait_edges(2);
+        rises = cal_rises;
+        load(stream_of_codes(SET_C), "load in power-down");
+        wake();
+        wait_edges(DONE_CYCLES + 4);
+        check(cal_rises == rises, "a request made before a load in power-down was served");
+        check(CAL_DONE && stream_of(TS, TM) === stream_of_codes(SET_C), "load in power-down not kept through the wake");
+
+        shift(39, stream_of(TS, TM), 80'b0, 1'b1, "shift before a late request", after);
+        CAL_START = 1'b1;
+        shift(1, after, 80'b0, 1'b1, "shift with CAL_START", after);
+        wait_edges(1);
+        CAL_START = 1'b0;
+        wait_edges(DONE_CYCLES + 4);
+        check(cal_rises == rises, "CAL_START registered at the last shift edge was served");
+        check(CAL_DONE && stream_of(TS, TM) === stream_of_codes(SET_C), "codes moved after CAL_START at a shift edge");
+
+        shift(40, stream_of(TS, TM), {40'b0, stream_of_codes(SET_A)}, 1'b0, "load before a request", after);
+        start_edge = edge_of($realtime) + 2;
+        CAL_START = 1'b1;
+        wait_edges(1);
+        CAL_START = 1'b0;
+        check(CAL_DONE, "load before a request: no CAL_DONE");
+        wait_edges(DONE_CYCLES + 4);
+        check(cal_rises == rises + 1 && cal_rise_edges[$] == start_edge,
+              "CAL_START registered at the edge after a shift did not start a search at the next edge");
+        check_codes("search after a load");
+    endtask
+
+    task automatic test_reset_during_shift();
+        logic [39:0] after;
+
+        load(stream_of_codes(SET_B), "load before a reset");
+        shift(7, stream_of(TS, TM), {40'b0, stream_of_codes(SET_C)}, 1'b0, "shift cut by a reset", after);
+        TRIM_SHIFT = 1'b1;
+        #1.3;
+        RST_N = 1'b0;
+        #0.1;
+        check(CAL === 1'b0 && CAL_DONE === 1'b0 && TS === 8'h00 && TM === 32'h0 && TRIM_DO === 1'b0,
+              "reset during a shift leaves outputs set");
+        wait_edges(2);
+        check(TS === 8'h00 && TM === 32'h0 && TRIM_DO === 1'b0, "the chain shifted in reset");
+        TRIM_SHIFT = 1'b0;
+        RST_N = 1'b1;
+        wait_edges(3);
+        load(stream_of_codes(SET_A), "load after a reset during a shift");
+        wake();
+        calibrate(1'b1, "search after a reset during a shift");
+    endtask
+
+    bit tables_read = 1'b1;
+
     initial begin
+
         for (int c = 0; c < 8; c++)
             set_column(c, 0.0, 3.0);
+        for (int t = 0; t < 3; t++) begin
+            read_table(t);
+            tables_read &= table_read[t];
+        end
 
         test_reset_values();
         wake();
 
-        test_rounding(2.5);
-        test_rounding(3.0);
-        test_rounding(3.5);
-        test_rails();
+        for (int t = 0; t < 3; t++)
+            if (table_read[t])
+                test_table(t);
 
         if (VOTES > 1) begin
             noisy = 1'b1;
@@ -467,9 +835,19 @@ module trim_sar_tb;
 
         test_reset_during_search();
 
+        test_chain_read_and_load();
+        test_chain_parts();
+        for (int offset = -1; offset <= DONE_CYCLES + 1; offset++)
+            test_shift_during_search(offset);
+        test_requests_around_shift();
+        test_reset_during_shift();
+
         $display("trim_sar_tb with VOTES %0d and IGNORED_FIRES %0d", VOTES, IGNORED_FIRES);
         $display("failures = %0d", failures);
-        // With +report the count is the result, for a caller that judges it.
+        // With +report the count is the result, for a caller that judges it. A table that could
+        // not be read is counted too, and fails either way.
+        if (!tables_read)
+            $fatal(1, "trim_sar bench could not read its transfer tables");
         if (failures != 0 && !$test$plusargs("report"))
             $fatal(1, "trim_sar bench failed");
         $finish;
