@@ -51,6 +51,9 @@ vrst rst_s 0 pwl(0 0 2n 0 2.05n {{vdd_ao}})
 rrst rst_s rst_n 1k
 vstart start_s 0 pwl(0 0 3n 0 3.05n {{vdd_ao}})
 rstart start_s cal_start 1k
+vchain chain_s 0 0
+rshift chain_s trim_shift 1k
+rdi chain_s trim_di 1k
 vsae sae_s 0 pulse(0 {{vdd}} {FIRST_FIRE}n 50p 50p 2.15n {PERIOD}n)
 rsae sae_s sae 1k
 vpre pre_s 0 pulse(0 {{vdd}} {FIRST_READ + 1.8:g}n 50p 50p 2.95n {PERIOD}n)
@@ -98,8 +101,9 @@ def dut():
     blbs = " ".join(f"blb{pair}" for pair in range(PAIRS))
     douts = " ".join(f"dout{column}" for column in range(COLUMNS))
     lines = ["", "xmacro vdd vdd_ao 0 pd pre_b sae sel0 sel1 sel2 sel3", f"+ {bls}", f"+ {blbs}",
-             f"+ clk rst_n cal_start {douts} cal_done klovis_sense"]
+             f"+ clk rst_n cal_start trim_shift trim_di {douts} cal_done trim_do klovis_sense"]
     lines += [f"cdout{column} dout{column} 0 10f" for column in range(COLUMNS)]
+    lines.append("ctrim_do trim_do 0 5f")
     return lines
 
 

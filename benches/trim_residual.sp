@@ -63,12 +63,15 @@ rd4 low_s d4 1k
 rd5 low_s d5 1k
 rd6 low_s d6 1k
 rd7 low_s d7 1k
+rshift low_s trim_shift 1k
+rdi low_s trim_di 1k
 
 * trim logic, the other seven columns read 0
-xlogic clk rst_n cal_start pd dout d1 d2 d3 d4 d5 d6 d7 cal cal_done
+xlogic clk rst_n cal_start pd dout d1 d2 d3 d4 d5 d6 d7 trim_shift trim_di cal cal_done
 + ts t1 t2 t3 t4 t5 t6 t7
 + tm0 tm1 tm2 tm3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15
-+ m16 m17 m18 m19 m20 m21 m22 m23 m24 m25 m26 m27 m28 m29 m30 m31 vdd_ao 0 trim_sar_cosim
++ m16 m17 m18 m19 m20 m21 m22 m23 m24 m25 m26 m27 m28 m29 m30 m31 trim_do vdd_ao 0 trim_sar_cosim
+ctrim_do trim_do 0 5f
 
 xdut vdd vdd_ao 0 pd pre_b sae sel0 sel1 sel2 sel3 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3
 + cal ts tm0 tm1 tm2 tm3 dout column

@@ -31,12 +31,12 @@ set_timing_derate -late 1.05
 # DOUT comes from each column's isolated DOUT driver, and the kit's input-isolation
 # cell stands in for its drive. TS and TM load one column's trim array each and CAL
 # all eight, with about 100 um of wire.
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports {CLK RST_N CAL_START PD}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports {CLK RST_N CAL_START PD TRIM_SHIFT TRIM_DI}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__lpflow_inputiso0p_1 -pin X [get_ports {DOUT[*]}]
 set_load 0.030 [get_ports {TS[*]}]
 set_load 0.020 [get_ports {TM[*]}]
 set_load 0.050 [get_ports CAL]
-set_load 0.010 [get_ports CAL_DONE]
+set_load 0.010 [get_ports {CAL_DONE TRIM_DO}]
 
 set outside [at_mean_arrival clk]
 
@@ -47,9 +47,9 @@ set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max [expr {$sae + $resolve}] [get_ports {DOUT[*]}]
 set_input_delay {*}$outside -min $sae [get_ports {DOUT[*]}]
 
-# Calibration request, synchronous to CLK
-set_input_delay {*}$outside -max 2.0 [get_ports CAL_START]
-set_input_delay {*}$outside -min 0.1 [get_ports CAL_START]
+# Calibration request and serial chain, synchronous to CLK
+set_input_delay {*}$outside -max 2.0 [get_ports {CAL_START TRIM_SHIFT TRIM_DI}]
+set_input_delay {*}$outside -min 0.1 [get_ports {CAL_START TRIM_SHIFT TRIM_DI}]
 
 # RST_N and PD are asynchronous, and each reaches only its own two-flop
 # synchroniser. Both keep a bound of half a period and have no hold or
@@ -65,11 +65,12 @@ set_output_delay {*}$outside -min 0.0 [get_ports {CAL TS[*] TM[*]}]
 
 # The logic counts no fire of the period where a trial code changes, and the
 # memory reads no column before it has sampled CAL_DONE, which rises with the
-# written codes. Every change of CAL, TS and TM is therefore read two periods
-# after its edge at the earliest. Hold stays on that edge.
+# written codes and stays low while the chain shifts. Every change of CAL, TS and
+# TM is therefore read two periods after its edge at the earliest. Hold stays on
+# that edge.
 set_multicycle_path -setup 2 -to [get_ports {CAL TS[*] TM[*]}]
 set_multicycle_path -hold 1 -to [get_ports {CAL TS[*] TM[*]}]
 
-# CAL_DONE leaves the macro
-set_output_delay {*}$outside -max 2.0 [get_ports CAL_DONE]
-set_output_delay {*}$outside -min 0.0 [get_ports CAL_DONE]
+# CAL_DONE and TRIM_DO leave the macro
+set_output_delay {*}$outside -max 2.0 [get_ports {CAL_DONE TRIM_DO}]
+set_output_delay {*}$outside -min 0.0 [get_ports {CAL_DONE TRIM_DO}]

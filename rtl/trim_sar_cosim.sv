@@ -13,10 +13,13 @@ module trim_sar_cosim #(
     input  logic        CAL_START,
     input  logic        PD,
     input  logic [7:0]  DOUT,
+    input  logic        TRIM_SHIFT,
+    input  logic        TRIM_DI,
     output logic        CAL,
     output logic        CAL_DONE,
     output logic [7:0]  TS,
-    output logic [31:0] TM
+    output logic [31:0] TM,
+    output logic        TRIM_DO
 );
 
     trim_sar #(.VOTES(VOTES), .IGNORED_FIRES(IGNORED_FIRES), .WAKE_CYCLES(WAKE_CYCLES)) logic_core (.*);

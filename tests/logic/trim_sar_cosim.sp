@@ -1,4 +1,4 @@
-trim_sar through d_cosim with behavioural columns: calibration, then stop, alter and resume
+trim_sar through d_cosim with behavioural columns: calibration, then stop, alter and resume, then the serial chain
 
 .param vdd=1.8
 .param vdd_ao=1.8
@@ -33,11 +33,19 @@ vcal cal_start 0 pwl(0 0 101n 0 101.05n {vdd_ao} 111n {vdd_ao} 111.05n 0
 + 391n 0 391.05n {vdd_ao} 401n {vdd_ao} 401.05n 0)
 vsplit split 0 0
 
+* 40 shifts from the edge at 545 ns, loading codes -6, 11, -1, 0, 13, -14, 3 and -8
+vshift trim_shift 0 pwl(0 0 541.5n 0 541.55n {vdd_ao} 741.5n {vdd_ao} 741.55n 0)
+vdi trim_di 0 pwl(0 0 541.5n 0 541.55n {vdd_ao} 546.5n {vdd_ao} 546.55n 0 551.5n 0 551.55n {vdd_ao}
++ 561.5n {vdd_ao} 561.55n 0 571.5n 0 571.55n {vdd_ao} 576.5n {vdd_ao} 576.55n 0 581.5n 0 581.55n {vdd_ao}
++ 596.5n {vdd_ao} 596.55n 0 611.5n 0 611.55n {vdd_ao} 616.5n {vdd_ao} 616.55n 0 646.5n 0 646.55n {vdd_ao}
++ 656.5n {vdd_ao} 656.55n 0 661.5n 0 661.55n {vdd_ao} 686.5n {vdd_ao} 686.55n 0 706.5n 0 706.55n {vdd_ao}
++ 726.5n {vdd_ao} 726.55n 0)
+
 xlogic clk rst_n cal_start pd dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
-+ cal cal_done ts0 ts1 ts2 ts3 ts4 ts5 ts6 ts7
++ trim_shift trim_di cal cal_done ts0 ts1 ts2 ts3 ts4 ts5 ts6 ts7
 + tm0 tm1 tm2 tm3 tm4 tm5 tm6 tm7 tm8 tm9 tm10 tm11 tm12 tm13 tm14 tm15
 + tm16 tm17 tm18 tm19 tm20 tm21 tm22 tm23 tm24 tm25 tm26 tm27 tm28 tm29 tm30 tm31
-+ vdd_ao 0 trim_sar_cosim
++ trim_do vdd_ao 0 trim_sar_cosim
 
 * expected codes 7, -4, 0, 15, -15, -3, 1 and -10
 xcolumn0 split sae pd cal ts0 tm0 tm1 tm2 tm3 dout0 column_model trip=-21.7 step=3.0
@@ -52,12 +60,14 @@ xcolumn7 split sae pd cal ts7 tm28 tm29 tm30 tm31 dout7 column_model trip=29.8 s
 * loads as the trim drivers and logic inputs present them
 ccal cal 0 5f
 cdone cal_done 0 5f
+cdo trim_do 0 5f
 
 .control
 set num_threads=1
 stop when time=300n
 stop when time=380n
-tran 20p 540n
+stop when time=540n
+tran 20p 770n
 
 * first calibration, read at the first stop
 let last = length(time) - 1
@@ -112,5 +122,44 @@ let codes_wrong_second = 8 * mean(abs(code - want) gt 0.5)
 let cal_done_second = v(cal_done)[last] / v(vdd_ao)[last]
 echo "codes: $&code"
 print codes_wrong_second cal_done_second
+
+* Shift out and in. Bit k stands on TRIM_DO before the shift edge at 545 + 5k ns and is read
+* 1 ns ahead of it. The second calibration's codes leave column 0 first, sign and then
+* magnitude from the MSB, and the loaded codes must stand with CAL_DONE high again.
+resume
+let last = length(time) - 1
+let level = v(vdd_ao)[last]
+let bits = vector(40)
+let k = 0
+let unread = 0
+while k < 40
+  let at = 544e-9 + k * 5e-9
+  let bit = -1
+  meas tran bit find v(trim_do) at=$&at
+  if bit = -1
+    let unread = unread + 1
+  end
+  let bits[k] = bit gt level / 2
+  let k = k + 1
+end
+compose want_bits values 0 1 1 1 0 0 0 0 1 0 0 1 0 0 0 0 1 1 1 1 1 1 0 0 1 0 0 1 0 1 0 0 1 1 1 1 0 0 1 1
+let shift_bits_wrong = 40 * mean(abs(bits - want_bits) gt 0.5) + unread
+let code[0] = v(xcolumn0.code)[last]
+let code[1] = v(xcolumn1.code)[last]
+let code[2] = v(xcolumn2.code)[last]
+let code[3] = v(xcolumn3.code)[last]
+let code[4] = v(xcolumn4.code)[last]
+let code[5] = v(xcolumn5.code)[last]
+let code[6] = v(xcolumn6.code)[last]
+let code[7] = v(xcolumn7.code)[last]
+compose want values (-6) 11 (-1) 0 13 (-14) 3 (-8)
+let codes_wrong_load = 8 * mean(abs(code - want) gt 0.5)
+let done_in_shift = -1
+meas tran done_in_shift find v(cal_done) at=640n
+let cal_done_in_shift = done_in_shift / level
+let cal_done_loaded = v(cal_done)[last] / level
+echo "bits: $&bits"
+echo "codes: $&code"
+print shift_bits_wrong codes_wrong_load cal_done_in_shift cal_done_loaded
 .endc
 .end
