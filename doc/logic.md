@@ -1,6 +1,6 @@
 # Trim logic
 
-`trim_sar` finds the trim code of each of the eight columns at 25 °C and holds it while the columns are powered down. It runs eight successive-approximation searches in parallel with the bitlines shorted and writes the codes only when the whole search was taken with the columns powered. Each decision holds its trial code for IGNORED_FIRES + VOTES + 1 CLK periods, four by default. The first fire on a new code is ignored because the trim arrays may still be decoding it, and the second because its DOUT may come after the edge that should take it. The logic sits on the always-on supply (VDD_AO) and is synthesisable SystemVerilog (`rtl/trim_sar.sv`).
+`trim_sar` finds the trim code of each of the eight columns at 25 °C and holds it while the columns are powered down. It runs eight successive-approximation searches in parallel with the bitlines shorted and writes the codes only when the whole search was taken with the columns powered. Each decision holds its trial code for IGNORED_FIRES + VOTES + 1 CLK periods, four by default. The first fire on a new code is ignored because the trim arrays may still be decoding it, and the second because its DOUT may come after the edge that should take it. The 40 code bits also form a shift register (TRIM_SHIFT, TRIM_DI, TRIM_DO), so production can read the codes found at 25 °C and load them at boot. The logic sits on the always-on supply (VDD_AO) and is synthesisable SystemVerilog (`rtl/trim_sar.sv`).
 
 ## Ports
 
@@ -11,10 +11,13 @@
 | CAL_START | in | 1 | calibration request, synchronous to CLK, taken on its rising edge |
 | PD | in | 1 | power-down of the columns (high is off), asynchronous to CLK |
 | DOUT[7:0] | in | 8 | column outputs, held low by each column's DOUT driver while PD is high |
+| TRIM_SHIFT | in | 1 | shifts the code chain by one bit at each rising CLK edge where it is high, synchronous to CLK |
+| TRIM_DI | in | 1 | serial input of the chain, taken at each shift edge, synchronous to CLK |
 | CAL | out | 1 | high during a search, adds the half unit in each trim array |
-| CAL_DONE | out | 1 | high once a search has been written to the code registers |
+| CAL_DONE | out | 1 | high once a search has been written to the code registers or a whole set of codes has been shifted in |
 | TS[7:0] | out | 8 | sign of each column's code |
 | TM[31:0] | out | 32 | magnitude of each column's code, column c on TM[4c+3:4c] |
+| TRIM_DO | out | 1 | serial output of the chain, the bit that leaves at the next shift edge |
 
 The code of column c is v = (−1)^TS[c] · TM[4c+3:4c], from −15 to +15. During a search TS and TM show the trial code, otherwise the stored code. After reset every output is 0.
 
@@ -28,7 +31,7 @@ The code of column c is v = (−1)^TS[c] · TM[4c+3:4c], from −15 to +15. Duri
 
 | Register | Bits | Reset | Contents |
 |---|---|---|---|
-| code | 8 × 5 | 0 | stored sign and magnitude, shown on TS and TM outside a search |
+| code | 8 × 5 | 0 | stored sign and magnitude, shown on TS and TM outside a search, and the serial chain |
 | trial | 8 × 5 | 0 | search register, u = v + 16 |
 | probe | 5 | 0 | one-hot bit under test |
 | slot | clog2(IGNORED_FIRES + VOTES + 1) | 0 | edges since the trial code was applied |
@@ -40,8 +43,10 @@ The code of column c is v = (−1)^TS[c] · TM[4c+3:4c], from −15 to +15. Duri
 | cal_start_sample, cal_start_last | 2 | 0 | CAL_START register and edge detector |
 | request | 1 | 0 | pending request |
 | settling, settle_count | 2 | 0 | wait between the last decision and the write |
+| shifting | 1 | 0 | TRIM_SHIFT at the last edge |
+| shift_count | 6 | 0 | shifts since the last write or reset, modulo 40 |
 
-DOUT and CAL_START go straight into their registers with no logic in front, so the short input windows of the read cycle hold only an input buffer and a flip-flop setup.
+DOUT and CAL_START go straight into their registers with no logic in front, so the short input windows of the read cycle hold only an input buffer and a flip-flop setup. TRIM_SHIFT is not registered first. It selects the shift path of the 40 code registers and reaches the search control directly, which fits in its input budget (see Serial access to the codes).
 
 ## Search
 
@@ -91,7 +96,7 @@ Trials are numbered i = 0 to 4. With PD low long enough, CAL_DONE rises 5·D + 2
 
 As an example at VOTES = 1, take a request registered at the edge at 100 ns. CAL rises with v = 0 at 105 ns. The fires at 107.6 and 112.6 ns are ignored, the one at 117.6 ns is registered at 120 ns and judged at 125 ns, where the second trial is applied. The fifth decision is taken at 205 ns and the codes are written at 215 ns.
 
-The written codes reach the trim arrays at the edge where CAL_DONE rises. The memory must not read the columns before it has registered CAL_DONE, which leaves the stored codes the same two periods as a trial before their first read. CAL_DONE falls when the next search starts and stays high through power-down.
+The written codes reach the trim arrays at the edge where CAL_DONE rises. The memory must not read the columns before it has registered CAL_DONE, which leaves the stored codes the same two periods as a trial before their first read. CAL_DONE falls when the next search starts or the chain shifts (Serial access to the codes), and stays high through power-down.
 
 ## Sampling DOUT
 
@@ -108,12 +113,56 @@ These are schematic figures from one run of `make small-input`. Calibration runs
 
 The registers take DOUT later than the clock edge. At the slow corner the routed flow gives the DOUT registers 0.915 ns of clock latency, 0.383 ns from the DOUT pin to the register's D (the flow's input buffer) and 0.349 ns of setup (DOUT[7], the worst of the eight, with the SDC's derates), so a register takes DOUT up to 0.183 ns after the CLK edge at the pin. Counted from SAE at the pin, that is 2.58 ns, which covers the slowest small-input delay above with about 1 ns to spare. The flow's SDC counts DOUT from the mean clock arrival at the registers instead, as if SAE came 2.6 ns after the clock reaches them, and in that frame it signs off DOUT only to 1.34 ns after SAE (3.8 ns of input delay and 0.142 ns of slack), less than the small-input delay at ss. We do not rely on either frame. With a second ignored fire, a DOUT that misses its edge leaves the register holding the answer of the fire before, which saw the same settled code, so the decision is still right. A counted answer may then come a whole period late, 6.34 ns after SAE in the SDC's frame, while a latch that has not decided when SAE falls, 2.2 ns after it rose, keeps its old DOUT anyway.
 
-A DOUT that resolves after its capture edge is a case of the logic testbench (below). With IGNORED_FIRES = 1 and DOUT 2.45 ns after SAE, which is just after the edge, the testbench reports 256 failures at VOTES = 1, all in that case, and none at VOTES = 3, where the two settled fires of each decision outvote the ignored one. With the default of 2 it reports none at either.
+A DOUT that resolves after its capture edge is a case of the logic testbench (below). With IGNORED_FIRES = 1 and DOUT 2.45 ns after SAE, which is just after the edge, the testbench reports 280 failures at VOTES = 1, all in that case, and none at VOTES = 3, where the two settled fires of each decision outvote the ignored one (stand-in tables, see Verification). With the default of 2 it reports none at either.
+
+## Serial access to the codes
+
+The 40 code registers form one shift register, so that production can read the codes that a search found at 25 °C and load them again at boot. At every rising CLK edge where TRIM_SHIFT is high the chain moves by one bit. The bit on TRIM_DO leaves, and TRIM_DI enters at the other end. TRIM_SHIFT and TRIM_DI are synchronous to CLK like CAL_START, and TRIM_DO comes straight from the register at the output end. The controller takes TRIM_DO at the same edge that shifts, so at the k-th shift edge (counted from 0) it takes bit k.
+
+| Bit k | Register |
+|---|---|
+| 5c | TS[c] |
+| 5c + 1 | TM[4c + 3] |
+| 5c + 2 | TM[4c + 2] |
+| 5c + 3 | TM[4c + 1] |
+| 5c + 4 | TM[4c] |
+
+Column 0 leaves first, each code as its sign and then its magnitude from the MSB. Bits enter in the same order, so after 40 shifts the first bit put on TRIM_DI sits in TS[0]. A stream that was read out can therefore be shifted back in as it is, and 40 shifts with TRIM_DO fed back to TRIM_DI read the codes without losing them.
+
+As an example, the co-simulation deck (Verification) calibrates to the codes 14, 2, 8, 15, −9, 5, 7 and −3, then holds TRIM_SHIFT high for the 40 edges from 545 ns to 740 ns while it loads −6, 11, −1, 0, 13, −14, 3 and −8.
+
+| Edge (ns) | k | TRIM_DO taken | TRIM_DI taken | After the edge |
+|---|---|---|---|---|
+| 545 | 0 | 0 (TS[0], column 0 at +14) | 1 | CAL_DONE falls |
+| 550 to 565 | 1 to 4 | 1, 1, 1, 0 (TM[3:0] = 1110) | 0, 1, 1, 0 | |
+| 570 | 5 | 0 (TS[1], column 1 at +2) | 0 | |
+| ... | | | | |
+| 740 | 39 | 1 (TM[28], LSB of column 7 at −3) | 0 | TS and TM hold the loaded codes |
+| 745 | | 1 (TS[0], column 0 at −6) | | CAL_DONE rises |
+
+CAL_DONE falls at the first shift edge and stays low while the chain shifts. It rises at the first edge where TRIM_SHIFT is low again, provided that the shifts since the last write or reset add up to whole sets of 40 bits (shift_count is 0). A load sent in bursts therefore gives CAL_DONE only after its last bit, and a shift of the wrong length leaves CAL_DONE low until more shifts complete it. During a shift, TS and TM show the partly shifted codes, which change at every shift edge, and the trim arrays follow them. The memory must not read the columns while CAL_DONE is low, as during a search. The memory registers CAL_DONE two edges after the last shift at the earliest, so the loaded codes stand for two periods before the first read, like the codes that a search writes.
+
+A shift takes priority over a search, so that a search never writes over codes being loaded.
+
+- A shift edge during a search abandons it. CAL falls at that edge and TS and TM return to the code registers, which shift.
+- A shift edge during the write wait, including the write edge itself, abandons the write. A shift that starts one edge after the write moves the codes just written.
+- The first shift edge drops a request that is still pending (one made in power-down or during the wake count), and a CAL_START registered at a shift edge is ignored.
+- A CAL_START registered at the edge after the last shift is served as usual and starts a search at the next edge. That search writes over the loaded codes, like any search.
+
+The chain shifts whatever the state of PD, so codes can be loaded before the columns are powered up. TRIM_DI is ignored while TRIM_SHIFT is low. Reset clears the chain with the codes, so a reset in the middle of a shift leaves every code at 0, CAL_DONE low and the shift count at 0.
+
+The flow times TRIM_SHIFT and TRIM_DI with the budget of CAL_START (settled 2.0 ns after the mean clock arrival at the registers and changing no sooner than 0.1 ns after it) and TRIM_DO with that of CAL_DONE (2.0 ns of output delay). TRIM_SHIFT selects the shift path of every code register and also stops the search, and at the slow corner its path to the code registers is the worst setup path of the block.
+
+| Path (routed, 5 % derate) | Setup slack, slow (ns) | Hold slack, slow (ns) | Setup slack, fast (ns) | Hold slack, fast (ns) |
+|---|---|---|---|---|
+| TRIM_SHIFT, TRIM_DI to the registers | +0.093 | +0.815 | +1.957 | +0.251 |
+| register to TRIM_DO | +1.451 | +1.165 | +2.376 | +0.324 |
+
+TRIM_DO settles 2.39 ns after the CLK edge at the pin at the slow corner and changes no sooner than 0.70 ns after it at the fast corner. These figures come from one `bash flow/run.sh` and `report_checks` on its routed database for the chain's ports.
 
 ## Requests and reset
-## Requests and reset
 
-CAL_START is synchronous to CLK and is registered before use, so a request registered at edge R can start a search at R + 1. A rising CAL_START that comes too early is deferred, not ignored. A request made while PD is high, or during the wake count, is held and served at the first edge where the wake count is complete. A request registered during a search or its write wait is ignored, and a level held high gives one search. With the write at edge W = S + 5·D + 2, a request registered at W − 1 or earlier is ignored and the first search is written at W, and one registered at W or later starts a new search at the next edge.
+CAL_START is synchronous to CLK and is registered before use, so a request registered at edge R can start a search at R + 1. A rising CAL_START that comes too early is deferred, not ignored. A request made while PD is high, or during the wake count, is held and served at the first edge where the wake count is complete. A request registered during a search or its write wait, or at a shift edge, is ignored, and a level held high gives one search. With the write at edge W = S + 5·D + 2, a request registered at W − 1 or earlier is ignored and the first search is written at W, and one registered at W or later starts a new search at the next edge.
 
 RST_N clears every register at once, through the asynchronous clear of the reset synchroniser, and is released to them by that synchroniser at the second rising edge after RST_N rises. The PD synchroniser resets high, so after reset we wait out the wake count as after a power-down. If RST_N rises between edges r and r + 1 with PD already low, the earliest start is edge r + 5 + WAKE_CYCLES (r + 13 with the default).
 
@@ -132,21 +181,23 @@ The last sample is registered at edge L = S + 5·D − 1, one edge before the la
 ```
 .include $ROOT/rtl/trim_sar_cosim.spice
 xlogic clk rst_n cal_start pd dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
-+ cal cal_done ts0 ts1 ts2 ts3 ts4 ts5 ts6 ts7
++ trim_shift trim_di cal cal_done ts0 ts1 ts2 ts3 ts4 ts5 ts6 ts7
 + tm0 tm1 tm2 tm3 tm4 tm5 tm6 tm7 tm8 tm9 tm10 tm11 tm12 tm13 tm14 tm15
 + tm16 tm17 tm18 tm19 tm20 tm21 tm22 tm23 tm24 tm25 tm26 tm27 tm28 tm29 tm30 tm31
-+ vdd_ao vss trim_sar_cosim
++ trim_do vdd_ao vss trim_sar_cosim
 ```
 
 | Bridge | Setting |
 |---|---|
 | CLK (`adc_bridge`, against VSS) | one threshold at vdd_ao/2, 915 ps rise and fall delay |
 | DOUT[7:0] (`adc_bridge`) | one threshold at vdd_ao/2, 732 ps rise and fall delay |
-| RST_N, CAL_START, PD (`adc_bridge`) | one threshold at vdd_ao/2, 10 ps rise and fall delay |
-| logic (`d_cosim`) | 300 ps from the delayed CLK edge to the outputs, 1.27 ns after the edge at the pin |
+| RST_N, CAL_START, PD, TRIM_SHIFT, TRIM_DI (`adc_bridge`) | one threshold at vdd_ao/2, 10 ps rise and fall delay |
+| logic (`d_cosim`) | one input vector (CLK, RST_N, CAL_START, PD, DOUT[7:0], TRIM_SHIFT, TRIM_DI) and one output vector (CAL, CAL_DONE, TS[7:0], TM[31:0], TRIM_DO), each in the port order of `rtl/trim_sar_cosim.sv` and MSB first, 300 ps from the delayed CLK edge to the outputs, 1.27 ns after the edge at the pin |
 | outputs (`dac_bridge`, against VSS) | 0 and vdd_ao, vdd_ao/2 while unknown, 50 ps edges |
 
 The CLK delay is the slow-corner clock latency to the DOUT registers and the DOUT delay their input path and setup (Sampling DOUT), so the logic takes DOUT 0.183 ns after the CLK edge at the pin, as the routed registers do, and misses a later one. The same figures are used at every corner.
+
+The benches that hold the logic keep TRIM_SHIFT and TRIM_DI low through a source and a 1 kΩ resistor, as they do the other controls, and load TRIM_DO with 5 fF.
 
 The input threshold has no unknown band because Icarus would take 0 to X and X to 1 as two rising edges. The output high level is the corner parameter `vdd_ao`, so a bench must hold the VDD_AO node at that value. The subcircuit draws no current from VDD_AO, and the isolation of DOUT belongs to each column's DOUT driver, not to this subcircuit.
 
@@ -196,42 +247,60 @@ The drift row's earlier figure is from the CI run (klovis-sense, Benches and the
 
 ## Verification
 
-`make logic-test` reads the RTL with Yosys (`read_slang`), runs the main testbench at VOTES = 1 and 3, and runs the reset testbench on the RTL and on a gate netlist. The main testbench (`tests/logic/trim_sar_tb.sv`) puts a behavioural model of eight columns around the logic. Each column has its own trip(0) and step in mV and reads DOUT = (0 > trip(0) + v·step + CAL·step/2), sampled 2.6 ns after each CLK edge and valid 1.2 ns later. A fire less than 5 ns after CAL, TS or TM last changed reads at random, as a trim array that is still decoding would, so a search that counted the first ignored fire would fail. DOUT is forced to 0 while PD is high. The testbench covers the following cases.
+`make logic-test` reads the RTL with Yosys (`read_slang`), runs the main testbench at VOTES = 1 and 3, and runs the reset testbench on the RTL and on a gate netlist. The main testbench (`tests/logic/trim_sar_tb.sv`) puts a behavioural model of eight columns around the logic. Each column has its own trip(0) and a transfer trim(v) and cal(v) in mV for every code, and reads DOUT = (0 > trip(0) + trim(v) + CAL·cal(v)), sampled 2.6 ns after each CLK edge and valid 1.2 ns later. A fire less than 5 ns after CAL, TS or TM last changed reads at random, as a trim array that is still decoding would, so a search that counted the first ignored fire would fail. DOUT is forced to 0 while PD is high. The transfer comes from three tables that the model writes, `tests/cases/logic/trim_transfer_tt.txt`, `_ss.txt` and `_ff.txt`. Each has comment lines starting with `#`, the first being `# Trim transfer of one column at <corner>, ...`, and 31 lines `code trim_mv cal_mv` for the codes −15 to 15 in order, with trim_mv = 0 at code 0. The testbench reads them with `$fopen`, `$fgets` and `$sscanf` from the plusargs `+transfer_tt=`, `+transfer_ss=` and `+transfer_ff=`, which `mk/logic.mk` sets from the make variable LOGIC_TRANSFER (default `tests/cases/logic`). A table that is missing, short, out of order, garbled or has another title line counts as a failure, and the testbench then exits non-zero even with `+report`. The timing cases keep a linear law (trim = v·step and cal = step/2), where the code and the residual are easy to see.
 
-- every k from 0 to 15 at k + 0.1 and k + 0.9 steps, both signs, for steps from 2.25 to 3.89 mV, with the code checked against the nearest code and the residual against half a step
-- offsets of ±15.4, ±15.6, ±20 and ±40 steps, which must clip to ±15
-- at VOTES = 3, one wrong fire among the three counted fires of every decision
+Every code is checked against the code that a correct search over the column's own transfer gives, a bisection over u = v + 16 clipped to ±15. Its residual r = trip(0) + trim(v) is checked against the local step as well, from −cal(v), where the code reads 0, up to trim(v) − trim(v − 1) − cal(v − 1), where the code below reads 1. The testbench covers the following cases.
+
+- for each of the three tables, every k from 0 to 15 at k + 0.1 and k + 0.9 codes, both signs, with the untrimmed offset interpolated on the table's local step (the end step carries on beyond ±15)
+- for each table, offsets of ±15.4, ±15.6, ±20 and ±40 codes, which must clip to ±15
+- at VOTES = 3, one wrong fire among the three counted fires of every decision, on the linear law at 3 mV
 - the exact edges of CAL and CAL_DONE for every search
 - requests made in power-down, too soon after PD falls, and during a search
 - PD rising during a search, and at 0.25 ns steps from two cycles before to two cycles after the last sampling edge, plus 1 ps either side of that edge and of the next one, with no write and the old codes kept up to the edge after the last sample
 - CAL_START registered at every edge from D + 2 edges before the write to two edges after it, with the first search's codes checked at the write edge, and either no second search or one from the edge after the request, as Requests and reset says
-- DOUT valid 2.45 ns after SAE, just after the edge that should take it, and 4.4 ns after SAE, with the rounding and rail cases above
+- DOUT valid 2.45 ns after SAE, just after the edge that should take it, and 4.4 ns after SAE, with every k from 0 to 15 and the rails on the linear law at 3 mV
 - reset in the middle of a search
+- the codes of a search shifted out while set B goes in, then set C loaded and read back by recirculation, in its own bit order and reversed, with TRIM_DO checked before every shift and TS and TM after it
+- a walking one and a walking zero loaded at each of the 40 bits, checked against the port that the bit order names
+- shifts of 17 and 23 bits, 39 and 1 bits, and 80 bits, with CAL_DONE low until the bits add up to whole codes, and TRIM_DI toggling with TRIM_SHIFT low
+- a 40-bit load whose first shift comes at every edge from the one that registers CAL_START to one edge after the write, with CAL falling at the first shift edge, no write, the loaded codes kept and no later search
+- a request made in power-down and then dropped by a load, CAL_START registered at the last shift edge (ignored) and at the next edge (a search from the edge after)
+- reset in the middle of a shift, with every output and TRIM_DO at 0, no shift while RST_N is low and a whole load needed afterwards
 
-The reset testbench (`tests/logic/trim_sar_reset_tb.sv`) holds every input at X during reset and counts output bits that are X or Z, before the first clock edge, through a whole calibration and through a reset in the middle of a search. On the RTL an unknown register can hide behind an if/else, which takes X as false. The gate netlist has no such branch, so the testbench also runs on `trim_sar` synthesised by Yosys onto the kit's hd cells (tt library) with the cells' functional Verilog models, where an unreset register shows up as unknown outputs.
+The reset testbench (`tests/logic/trim_sar_reset_tb.sv`) holds every input at X during reset and counts output bits that are X or Z (TRIM_DO included), before the first clock edge, through a whole calibration, a 40-bit shift, a shift that cuts a search short, and a reset in the middle of a search and of a shift. On the RTL an unknown register can hide behind an if/else, which takes X as false. The gate netlist has no such branch, so the testbench also runs on `trim_sar` synthesised by Yosys onto the kit's hd cells (tt library) with the cells' functional Verilog models, where an unreset register shows up as unknown outputs.
+
+The model's tables are not committed yet, so `make logic-test` and `signoff sim signoff/klovis_sense.toml logic` stop on the missing tables as they stand. The runs below pointed LOGIC_TRANSFER at stand-in tables of a linear law with a step of 3.09, 2.37 and 4.12 mV at code 0 for tt, ss and ff, falling 15 % towards the ends and 3 % larger on the positive side, and cal(v) about 0.48 of the step at code 0.
 
 | Run | Figure |
 |---|---|
-| `make logic-test`, VOTES = 1, RTL around the column model | failures = 0 |
-| `make logic-test`, VOTES = 3, RTL around the column model | failures = 0 |
-| `make logic-test`, reset testbench on the RTL and on the gate netlist, 132 samples each | unknown_outputs = 0 and 0 |
-| `signoff sim signoff/klovis_sense.toml logic` | logic_bench and logic_reset met |
-| `tests/logic/trim_sar_cosim.sp` through `signoff sim` at tt, ss and ff, from a configuration that holds this deck and the three corners alone, image in ngspice with behavioural columns | eight codes right in both calibrations, CAL rising at 111.27 ns and high 20 cycles, CAL_DONE 22 cycles after CAL, output high 1.80, 1.62 and 1.98 V |
+| `make logic-test LOGIC_TRANSFER=...`, VOTES = 1, RTL around the column model | failures = 0 |
+| `make logic-test LOGIC_TRANSFER=...`, VOTES = 3, RTL around the column model | failures = 0 |
+| `make logic-test LOGIC_TRANSFER=...`, reset testbench on the RTL and on the gate netlist, 437 samples each | unknown_outputs = 0 and 0 |
+| `make logic-test` with the committed default paths | stops with "transfer table tests/cases/logic/trim_transfer_tt.txt is missing" and the same for ss and ff |
+| `signoff sim signoff/klovis_sense.toml logic --corner tt`, LOGIC_TRANSFER set in the environment | failures = 0, unknown_outputs = 0, logic_bench and logic_reset met |
+| the main testbench with a table that is missing, has 18 codes, a letter in a number, a fourth field, a 32nd line, a code left out, the title of another corner or trim_mv = 0.01 at code 0 | one failure each, exit status 1 with `+report` |
+| `tests/logic/trim_sar_cosim.sp` through `signoff sim` at tt, ss and ff, from a configuration that holds this deck and the three corners alone, image in ngspice with behavioural columns | eight codes right in both calibrations, CAL rising at 111.27 ns and high 20 cycles, CAL_DONE 22 cycles after CAL, output high 1.80, 1.62 and 1.98 V, all 40 bits right on TRIM_DO, the eight loaded codes right, CAL_DONE low during the shift and high after it |
 
 Two deliberate faults are entries of the sign-off configuration, each a patch applied with `patch -p1` to a copy of the project.
 
 | Patch | Fault | Result on a patched copy |
 |---|---|---|
-| `tests/logic/truncating_search.patch` | stores the last low trial instead of the code above it | main testbench 2558 failures at VOTES = 1 and 2739 at VOTES = 3 |
-| `tests/logic/unreset_request.patch` | leaves `request` out of the reset | `signoff sim signoff/klovis_sense.toml logic`: unknown_outputs = 0 on the RTL and 2396 on the gate netlist, logic_reset missed |
+| `tests/logic/truncating_search.patch` | stores the last low trial instead of the code above it | `make -s logic-report` with the stand-in tables: main testbench 2909 failures at VOTES = 1 and 3099 at VOTES = 3 |
+| `tests/logic/unreset_request.patch` | leaves `request` out of the reset | `make -s logic-report` with the stand-in tables: unknown_outputs = 0 on the RTL and 4984 on the gate netlist |
 
-Changes tried by hand in a copy, with the main testbench:
+Changes tried by hand in a copy, with the main testbench and the stand-in tables:
 
-| Change | Result |
-|---|---|
-| the write-wait guard (`!settling`) removed from `start` | 30 failures at VOTES = 1 and 30 at VOTES = 3, all with the request registered 2 or 1 edges before the write, where the first search is never written |
-| IGNORED_FIRES = 1 | 256 failures at VOTES = 1, all in the late DOUT cases, none at VOTES = 3 |
+| Change | Failures at VOTES = 1 | at VOTES = 3 | Where |
+|---|---|---|---|
+| the write-wait guard (`!settling`) removed from `start` | 32 | 32 | request registered 2 or 1 edges before the write, where the first search is never written |
+| IGNORED_FIRES = 1 | 280 | 0 | late DOUT cases only |
+| the shift no longer abandons a search | 481 | 1021 | load during a search |
+| a shift keeps a pending request | 5 | 5 | request made before a load in power-down, CAL_START at the last shift edge |
+| a CAL_START registered at a shift edge taken as a request | 3 | 3 | CAL_START at the last shift edge |
+| CAL_DONE rising after any shift, whatever its length | 3 | 3 | shifts of 17 and 39 bits |
+| magnitude leaving LSB first, in the chain view and the shift alike | 4739 | 5229 | every chain case |
+| column 7 leaving first, in the chain view and the shift alike | 5762 | 6422 | every chain case |
 
-Three other changes were caught by the same testbench on the logic with one ignored fire, and were not tried again: counting the ignored fire with one edge less per decision (2769 failures at VOTES = 1), writing the codes one edge earlier (301) and taking the CAL_START edge before its register (413).
+Three other changes were caught by an earlier version of the same testbench on the logic with one ignored fire, and were not tried again: counting the ignored fire with one edge less per decision (2769 failures at VOTES = 1), writing the codes one edge earlier (301) and taking the CAL_START edge before its register (413).
 
 The co-simulation takes DOUT where the routed registers do. `tests/logic/trim_sar_cosim.sp` lets its columns see the code 1.5 ns late and answer a set time after SAE (the parameters `decode` and `resolve`), and was run by hand at tt. With an image built at IGNORED_FIRES = 1, DOUT 2.45 ns after SAE gave every code right, and 2.60 ns after SAE, past the capture time of 2.51 ns for this stand-in, gave 6 and 7 wrong codes of 8 in the two calibrations. With the default image both gave every code right.
