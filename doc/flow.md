@@ -4,8 +4,8 @@
 
 ```
 route_violations = 0
-slack_slow_ns = 0.1045
-slack_fast_ns = 0.0677
+slack_slow_ns = 0.0874
+slack_fast_ns = 0.0613
 ```
 
 The slack at a corner is the worst of setup (with recovery) and hold (with removal), with the derates of the SDC (0.95 early and 1.05 late on cells and nets) and the parasitics that OpenRCX extracted from the routed database. The violation count is the number of markers that `check_drc` leaves in the final database, and it must agree with the report that `check_drc` writes. A missing log or figure, a tool error or a disagreement stops the script with a message and no figures (`flow/figures.py`, tested by `tests/test_flow.py`).
@@ -48,13 +48,14 @@ The SDC (`flow/trim_sar.sdc`) sets a 200 MHz clock on CLK with 0.2 ns of setup a
 |---|---|---|---|---|
 | DOUT[7:0] | 2.6 | 3.8 | `lpflow_inputiso0p_1`, standing in for the column's DOUT driver | DOUT holds the last decision until SAE rises 2.6 ns after CLK, and is valid 1.2 ns later. Near its trip during calibration it can come later, which the logic's second ignored fire absorbs (Trim logic, Sampling DOUT). |
 | CAL_START | 0.1 | 2.0 | `buf_4` | Synchronous request from the memory's control logic. |
+| TRIM_SHIFT, TRIM_DI | 0.1 | 2.0 | `buf_4` | Serial access to the codes, synchronous to CLK like CAL_START (Trim logic, Serial access to the codes). |
 | RST_N, PD | | 2.5 (path) | `buf_4` | Asynchronous. A max delay of half a period with no hold or removal check. |
 | CAL, TS, TM | 0 | 5.0 − 2.6 + decode, over two periods | 50, 30, 20 fF | The trim array must have decoded the code before the SAE that reads it. |
-| CAL_DONE | 0 | 2.0 | 10 fF | Leaves the macro. |
+| CAL_DONE, TRIM_DO | 0 | 2.0 | 10 fF | Leave the macro. |
 
 RST_N and PD each reach only their own two-flop synchroniser. The reset synchroniser clears every other register asynchronously and releases them at a clock edge, so the release is timed by recovery and removal checks like any register path.
 
-Apart from the asynchronous inputs, the only timing exception is on CAL, TS and TM, a multicycle path of two periods for setup with the hold check kept on the launching edge. It holds because the logic never counts the fire of the period in which a trial code changes, and the memory reads no column before it has registered CAL_DONE, which rises with the written codes (Trim logic, Timing of a calibration). A code launched at an edge is therefore first read by the SAE 7.6 ns later, and the port must deliver it 7.6 ns minus the decode time after that edge. DOUT and CAL_START are single-cycle paths, each into one register with no logic in front.
+Apart from the asynchronous inputs, the only timing exception is on CAL, TS and TM, a multicycle path of two periods for setup with the hold check kept on the launching edge. It holds because the logic never counts the fire of the period in which a trial code changes, and the memory reads no column before it has registered CAL_DONE, which rises with the written codes and stays low while the chain shifts (Trim logic, Timing of a calibration). A code launched at an edge is therefore first read by the SAE 7.6 ns later, and the port must deliver it 7.6 ns minus the decode time after that edge. DOUT and CAL_START are single-cycle paths, each into one register with no logic in front. TRIM_SHIFT and TRIM_DI are single-cycle paths too, through the shift path of the code registers.
 
 The loads are the gate area of the trim array's inputs in `design/trim_array.spice` (about 15 fF on TS and 2 fF on each TM bit and on CAL per column) plus about 100 µm of wire.
 
@@ -72,31 +73,33 @@ The SDC takes 1.55 ns when the slow corner is timed and 0.55 ns at the fast one 
 
 ## Results
 
-The figures at the top come from `make flow` on this machine, run twice on this logic with the same three figures. All three rows are met.
+The figures at the top come from one `bash flow/run.sh` on this machine, on the logic with its serial chain. All three rows are met.
 
 | Figure | Value |
 |---|---|
 | route_violations | 0 |
-| slack_slow_ns | 0.1045 |
-| slack_fast_ns | 0.0677 |
-| run time (`/usr/bin/time make flow`, 2 cores) | 2 min 51 s wall and 240 s of CPU, of which global routing 22 s and detailed routing 1 min 37 s (wall) |
-| standard cells | 740 without tap and fill cells, including 118 flip-flops (686 cells and 6370 µm² after synthesis) |
-| cell area | 7609 µm² with 211 tap cells, 49 % of the core |
-| die | 128.2 µm × 128.2 µm |
+| slack_slow_ns | 0.0874 |
+| slack_fast_ns | 0.0613 |
+| run time (`/usr/bin/time -v bash flow/run.sh`, 2 cores) | 2 min 35 s wall and 199 s of user CPU, of which global routing 35 s and detailed routing 1 min 10 s (wall) |
+| standard cells | 758 without tap and fill cells, including 125 flip-flops (676 cells and 6651 µm² after synthesis) |
+| cell area | 8280 µm² with 216 tap cells, 52 % of the core |
+| die | 131.0 µm × 131.0 µm |
 
 Worst slack of each path group in the same database, from an OpenSTA session on it with the flow's SDC at each corner:
 
 | Paths | Slow setup (ns) | Slow hold (ns) | Fast setup (ns) | Fast hold (ns) |
 |---|---|---|---|---|
-| registers to CAL, TS, TM | 1.672 | 1.452 | 5.673 | 0.415 |
-| DOUT to dout_sample | 0.142 | 2.875 | 0.763 | 2.652 |
-| CAL_START to cal_start_sample | 1.977 | 0.345 | 2.578 | 0.143 |
-| register to register | 0.644 | 0.625 | 3.652 | 0.156 |
-| reset release (recovery, removal) | 2.675 | 0.104 | 4.146 | 0.068 |
-| registers to CAL_DONE | 1.487 | 1.115 | 2.388 | 0.311 |
-| RST_N, PD (max delay) | 1.873 | | 2.335 | |
+| registers to CAL, TS, TM | 1.208 | 1.476 | 5.469 | 0.429 |
+| DOUT to dout_sample | 0.143 | 2.875 | 0.765 | 2.652 |
+| CAL_START to cal_start_sample | 1.958 | 0.361 | 2.570 | 0.147 |
+| TRIM_SHIFT, TRIM_DI to the registers | 0.093 | 0.815 | 1.957 | 0.251 |
+| register to register | 0.509 | 0.622 | 3.544 | 0.156 |
+| reset release (recovery, removal) | 2.476 | 0.087 | 2.472 | 0.061 |
+| registers to CAL_DONE | 1.480 | 1.121 | 2.388 | 0.311 |
+| register to TRIM_DO | 1.451 | 1.165 | 2.376 | 0.324 |
+| RST_N, PD (max delay) | 1.874 | | 2.335 | |
 
-Both corners are set by the removal check of the reset release. The tightest setup path at the slow corner is DOUT, whose 1.2 ns window holds the flow's input buffer (a `clkdlybuf4s15_1`, 0.383 ns) and the register's setup (0.349 ns). The DOUT registers see 0.915 ns of clock latency there, so they take DOUT 0.183 ns after the CLK edge at the macro's pin, and the co-simulation's bridges are set from these three figures (Trim logic, Use in ngspice).
+Both corners are set by the removal check of the reset release. The tightest setup path at the slow corner is TRIM_SHIFT to the code registers, through its input buffer, a fan-out buffer and three gates of the shift and hold selection, 2.22 ns in all. Next comes DOUT, whose 1.2 ns window holds the flow's input buffer (a `clkdlybuf4s15_1`, 0.383 ns) and the register's setup (0.348 ns). The DOUT registers see 0.945 ns of clock latency there, so they take DOUT 0.214 ns after the CLK edge at the macro's pin. The co-simulation's bridges keep the figures of the routed logic before the serial chain (0.915 ns of latency, so 0.183 ns after the edge), which take DOUT 31 ps earlier than the present registers do, on the safe side (Trim logic, Use in ngspice).
 
 The logic with one ignored fire per trial gave slack_slow_ns = 0.1228 and slack_fast_ns = 0.0898 in the same flow. With the second ignored fire the register paths lost 0.32 ns of setup slack at the slow corner (0.968 to 0.644 ns) and the DOUT paths gained 19 ps, so the reset release now sets both corners.
 

@@ -111,7 +111,7 @@ During a search every latch decides within a step of its trip, where it is slowe
 
 These are schematic figures from one run of `make small-input`. Calibration runs at 25 °C, where ss gives 1.51 ns. The logic may also calibrate at another temperature, as the macro bench does at its corner's own, and the worst of the three ss conditions is 1.53 ns at 105 °C.
 
-The registers take DOUT later than the clock edge. At the slow corner the routed flow gives the DOUT registers 0.915 ns of clock latency, 0.383 ns from the DOUT pin to the register's D (the flow's input buffer) and 0.349 ns of setup (DOUT[7], the worst of the eight, with the SDC's derates), so a register takes DOUT up to 0.183 ns after the CLK edge at the pin. Counted from SAE at the pin, that is 2.58 ns, which covers the slowest small-input delay above with about 1 ns to spare. The flow's SDC counts DOUT from the mean clock arrival at the registers instead, as if SAE came 2.6 ns after the clock reaches them, and in that frame it signs off DOUT only to 1.34 ns after SAE (3.8 ns of input delay and 0.142 ns of slack), less than the small-input delay at ss. We do not rely on either frame. With a second ignored fire, a DOUT that misses its edge leaves the register holding the answer of the fire before, which saw the same settled code, so the decision is still right. A counted answer may then come a whole period late, 6.34 ns after SAE in the SDC's frame, while a latch that has not decided when SAE falls, 2.2 ns after it rose, keeps its old DOUT anyway.
+The registers take DOUT later than the clock edge. At the slow corner the routed flow of the logic before its serial chain gave the DOUT registers 0.915 ns of clock latency, 0.383 ns from the DOUT pin to the register's D (the flow's input buffer) and 0.349 ns of setup (DOUT[7], the worst of the eight, with the SDC's derates), so a register takes DOUT up to 0.183 ns after the CLK edge at the pin. The flow with the chain gives 0.945, 0.383 and 0.348 ns, so 0.214 ns. Counted from SAE at the pin, the earlier figure is 2.58 ns, which covers the slowest small-input delay above with about 1 ns to spare. The flow's SDC counts DOUT from the mean clock arrival at the registers instead, as if SAE came 2.6 ns after the clock reaches them, and in that frame it signs off DOUT only to 1.34 ns after SAE (3.8 ns of input delay and 0.143 ns of slack), less than the small-input delay at ss. We do not rely on either frame. With a second ignored fire, a DOUT that misses its edge leaves the register holding the answer of the fire before, which saw the same settled code, so the decision is still right. A counted answer may then come a whole period late, 6.34 ns after SAE in the SDC's frame, while a latch that has not decided when SAE falls, 2.2 ns after it rose, keeps its old DOUT anyway.
 
 A DOUT that resolves after its capture edge is a case of the logic testbench (below). With IGNORED_FIRES = 1 and DOUT 2.45 ns after SAE, which is just after the edge, the testbench reports 280 failures at VOTES = 1, all in that case, and none at VOTES = 3, where the two settled fires of each decision outvote the ignored one (stand-in tables, see Verification). With the default of 2 it reports none at either.
 
@@ -195,7 +195,7 @@ xlogic clk rst_n cal_start pd dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
 | logic (`d_cosim`) | one input vector (CLK, RST_N, CAL_START, PD, DOUT[7:0], TRIM_SHIFT, TRIM_DI) and one output vector (CAL, CAL_DONE, TS[7:0], TM[31:0], TRIM_DO), each in the port order of `rtl/trim_sar_cosim.sv` and MSB first, 300 ps from the delayed CLK edge to the outputs, 1.27 ns after the edge at the pin |
 | outputs (`dac_bridge`, against VSS) | 0 and vdd_ao, vdd_ao/2 while unknown, 50 ps edges |
 
-The CLK delay is the slow-corner clock latency to the DOUT registers and the DOUT delay their input path and setup (Sampling DOUT), so the logic takes DOUT 0.183 ns after the CLK edge at the pin, as the routed registers do, and misses a later one. The same figures are used at every corner.
+The CLK delay is the slow-corner clock latency to the DOUT registers and the DOUT delay their input path and setup (Sampling DOUT), so the logic takes DOUT 0.183 ns after the CLK edge at the pin and misses a later one. These are the figures of the routed logic before its serial chain. The routed logic with the chain takes DOUT up to 0.214 ns after the edge, so the co-simulation is 31 ps on the safe side. The same figures are used at every corner.
 
 The benches that hold the logic keep TRIM_SHIFT and TRIM_DI low through a source and a 1 kΩ resistor, as they do the other controls, and load TRIM_DO with 5 fF.
 
