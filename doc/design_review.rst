@@ -331,3 +331,46 @@ only the specification and the plan, who worked cases through the schematic.
      - PD must be high while VDD_AO comes up; the README states it and the macro bench starts
        that way.
      - macro bench
+
+Found in the datasheet runs
+---------------------------
+
+These came out of the characterisation runs behind the datasheet, not from a reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At the latest release phase at which read 1 still comes out right (ss, 1.62 V, -40 C,
+       release 6.43 ns in a 5 ns cycle), VDDV rises through the run latch's set threshold just
+       before SAE rises. The set is cut short, and at 1.62 V and -40 C the run latch's inverters
+       have both devices below threshold at their midpoint, so run takes about 2 ns to finish
+       rising. It then opens the SAE NAND while SAE is high, the column fires late in read 1, and
+       DOUT of that read changes 0.2 to 0.5 ns after SAE falls.
+     - moderate
+     - None made. Reads that fire before the wake time carry no data, and the first correct read
+       (read 2) is right and inside its window. The datasheet says so under Power-down and wake.
+       A gate that freezes run while SAE is high would narrow the window but not close it, since
+       a frozen level near the NAND's threshold still fires late.
+     - wake row (7.31 ns); ``make wake-waveform`` shows it on DOUT6
+   * - 2
+     - The drawn core's trip point at code 0 is +4.6 mV at tt with no mismatch (+4.1 to +4.5 mV
+       at ss and ff), against +0.37 mV on the schematic, from the couplings of saei, TP and TQ to
+       X and Y that Matching in the layout note lists. The mean of the 30 untrimmed samples is
+       +5.2 mV.
+     - minor
+     - None made. The trim takes it out at 25 C, it costs 4.6 mV of the +40 mV trim range at tt,
+       and the residual and drift rows are met on the extracted core.
+     - offset row (sigma about the mean); trimmed, drift and drift_forced rows
+   * - 3
+     - The wake bench with slow transistors and nominal passives stopped with "DOUT crossing not
+       measured" when a read crossed its level within the last time step of its window.
+     - minor
+     - The bench takes the end of the window as that read's valid time, an upper bound.
+     - crossings note (7.27 ns)

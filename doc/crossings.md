@@ -14,3 +14,11 @@ schematic.
 
 Passives against transistors: the design's only passive is the decoupling MIM capacitor on VDDV,
 which the wake and leakage benches simulate with the kit's cap_mim_m3_1 model. No resistor is used.
+The MIM capacitance sets how fast VDDV rises after a release, so the wake bench was also run with
+slow transistors and nominal passives. Its deck from `signoff sim signoff/klovis_sense.toml wake
+--corner ss --at temp=-40` (sa_latch and trim_array extracted) was run by hand with the kit's
+nominal resistor and capacitor parameters in place of the high ones. The first run stopped with
+"DOUT crossing of column 4 not measured": at one release phase, read 1 of column 4 crossed 90 %
+of VDD_AO within the last time step before the end of its window, where the measure does not see
+it. The bench now takes the end of the window as that read's valid time, which bounds it from
+above, and the run gives a wake of 7.27 ns (7.31 ns with high passives, the sign-off corner).
