@@ -72,6 +72,43 @@ def code_bits(code):
     return [bit for bit in range(WEIGHT_BITS) if (magnitude >> bit) & 1]
 
 
+# Laws of the latch, shared with the model of the column in model/. Capacitances are in fF,
+# voltages in V, currents in uA and conductances in uA/V, so C V / I is in ns.
+
+def integration_time(c_tail, tail_drop, i_tail, c_tp, c_x, tp_drop, x_drop):
+    """Time until X has fallen by |Vtp| on the winning side.
+
+    The shared tail node first settles from its reset level on the whole tail current, then each
+    side's half of it takes TP down by tp_drop, to the cross nfet's turn-on, and X with TP by
+    x_drop, which opens the cross pfet.
+    """
+    return c_tail * tail_drop / i_tail + (c_tp * tp_drop + (c_tp + c_x) * x_drop) / (i_tail / 2)
+
+
+def imbalance(gm, split, time, c_tp, c_x, limit):
+    """X - Y when integration ends: the pair's current difference over the time, on TP and X."""
+    return min(gm * split * time / (c_tp + c_x), limit)
+
+
+def regeneration_time(tau, start, vdd, c_tp, c_x, x_drop, i_tail):
+    """Time from the imbalance to X at VDDV/2.
+
+    X - Y grows as exp(t / tau) from the imbalance to the supply, while the winning side, which
+    now takes the whole tail current, carries X and TP the rest of the way down to VDDV/2.
+    """
+    return tau * math.log(vdd / start) + (c_tp + c_x) * max(vdd / 2 - x_drop, 0.0) / i_tail
+
+
+def trim_shift(current_per_gm, c_tp, c_tq):
+    """Split that balances TP's capacitance against TQ's, in the unit of current_per_gm.
+
+    Each side takes its node down by the same drop before its cross nfet conducts, so the
+    decision is even when the side currents stand in the ratio of the capacitances.
+    With I_P + I_Q = It and I_P - I_Q = gm Vin, that gives Vin = 2 (Id/gm) (C_P - C_Q) / (C_P + C_Q).
+    """
+    return 2 * current_per_gm * (c_tp - c_tq) / (c_tp + c_tq)
+
+
 # The SAE buffer is not sized by the flow; its devices are read from sa_latch.
 SAE_BUFFER = ("xsb1n", "xsb1p", "xsb2n", "xsb2p")
 
@@ -187,29 +224,24 @@ class Column:
         i_tail = self.tail_current(s)
         c_tp = self.c_tp_own(s) + self.trim_step_cap(s, code)
         c_x = self.c_x(s)
-        tail = self.c_tail(s) * self.op.tail_drop / i_tail
-        time = tail + (c_tp * tp_drop + (c_tp + c_x) * x_drop) / (i_tail / 2)
+        time = integration_time(self.c_tail(s), self.op.tail_drop, i_tail, c_tp, c_x, tp_drop, x_drop)
         gm = i_tail / 2 / self.current_per_gm(s)
-        imbalance = min(gm * SPLIT_V * time / (c_tp + c_x), self.vdd / 2)
-        return time, imbalance
+        return time, imbalance(gm, SPLIT_V, time, c_tp, c_x, self.vdd / 2)
 
     @remembered
     def regeneration(self, s, code=0):
-        """Time from the imbalance to a VDDV/2 split of X and Y, and the time constant on the way.
-
-        The tail current still limits the winning side, whose X and TP must fall about another
-        VDDV/2 on half of it; the small-signal growth, tau = C_X / gm_n with the cross nfets at
-        half the tail current each, adds tau ln(VDDV / imbalance).
-        """
+        """Time from the imbalance to X at VDDV/2, and the time constant on the way, tau = C_X / gm_n
+        with the cross nfets at half the tail current each."""
         n = self.fit.n
-        _, imbalance = self.integration(s, code)
+        _, start = self.integration(s, code)
+        _, x_drop = self.thresholds(s)
         current = self.tail_current(s) / 2
         strength = n.strength(s.cn_w, s.cn_l)
         overdrive = math.sqrt(current / (n.k_at(s.cn_l, 0.3) * strength))
         overdrive = math.sqrt(current / (n.k_at(s.cn_l, overdrive) * strength))
         tau = self.c_x(s) / (2 * current / overdrive)
-        slew = (self.c_x(s) + self.c_tp_own(s) + self.trim_step_cap(s, code)) * (self.vdd / 2) / current
-        return slew + tau * math.log(self.vdd / imbalance), tau
+        c_tp = self.c_tp_own(s) + self.trim_step_cap(s, code)
+        return regeneration_time(tau, start, self.vdd, c_tp, self.c_x(s), x_drop, 2 * current), tau
 
     # SAE buffer, from the devices of sa_latch
 
@@ -254,20 +286,10 @@ class Column:
 
     # trim, mV
 
-    @remembered
-    def trim_capacitance(self, s):
-        """Capacitance that a weight is weighed against.
-
-        A weight holds its channel only while TP is well above threshold, which is the first
-        drop, to the cross nfet's turn-on. Each side removes charge from TP over both drops.
-        """
-        tp_drop, x_drop = self.thresholds(s)
-        return self.c_tp_own(s) * (tp_drop + x_drop) / tp_drop
-
     def trim_offset(self, s, code):
-        """Offset that a code on TP adds: the sides' currents split in the ratio of their charges."""
-        ratio = self.trim_step_cap(s, code) / self.trim_capacitance(s)
-        return 2 * self.current_per_gm(s) * ratio / (2 + ratio) * 1e3
+        """Offset that a code on TP adds: the sides' currents split in the ratio of their capacitances."""
+        own = self.c_tp_own(s)
+        return trim_shift(self.current_per_gm(s), own + self.trim_step_cap(s, code), own) * 1e3
 
     # reset, ns
 
