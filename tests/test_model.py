@@ -315,6 +315,16 @@ def test_resolve_reads_name_the_slow_code(tmp_path):
         assert value == pytest.approx(0.3 + SLOW_NS if code == 15 else 0.3, abs=0.015), (code, data)
 
 
+# A listed miss: the stand-in's slow_edge slows both DOUT edges in this bench, so the reads of
+# one data cannot yet be told from the other's in a run; the logs above hold the mapping.
+@pytest.mark.xfail(strict=True, reason="the stand-in's slow_edge slows both DOUT edges in the resolve bench")
+@pytest.mark.parametrize("edge, data", [(1, 1), (2, 0)])
+def test_resolve_reads_name_the_slow_edge(tmp_path, edge, data):
+    found = run_resolve(tmp_path, f"stub_trip=-7m slow_edge={edge}")
+    for case, value in found.items():
+        assert value == pytest.approx(0.3 + SLOW_NS if case[1] == data else 0.3, abs=0.015), case
+
+
 # the transfer tables
 
 def test_transfer_text_format():
@@ -336,7 +346,10 @@ def test_committed_tables(corner):
     trims = [float(row[1]) for row in rows]
     assert trims[15] == 0
     assert all(b > a for a, b in zip(trims, trims[1:]))
-    assert all(float(row[2]) > 0 for row in rows)
+    # CAL adds about half a step at code 0; towards the ends of the range its common unit
+    # weakens the trim, and the model has it fall to nothing at ff's code +15
+    step = float(rows[16][1]) - float(rows[15][1])
+    assert 0.25 * step < float(rows[15][2]) < 0.75 * step
 
 
 def test_parameters_are_a_dataclass_of_the_runs():
