@@ -106,9 +106,9 @@ Sizes are in um, capacitances in fF, currents in uA, so C V / I is in ns. Each f
 
 **Offset.** sigma = sqrt((w_in sqrt(2) sigma_Vt,in)^2 + (w_cn sqrt(2) sigma_Vt,cn)^2 + (2 mV)^2), with sigma_Vt from the kit's own mismatch expression and its geometry factors. The weights come from the trip deck. The cross nfets' weight goes as (S_in/S_in,0)^a (S_cn/S_cn,0)^b in the strengths S = W/(L - 2 Ld), with a and b taken every iteration from two more trip decks with the pair and the cross nfets 1.4 times wider (a = -0.19 to -0.05, b = +0.16 to +0.25 in the run below).
 
-**Trim.** A code adds the weights' charge dC over 0.9 V to TP while TP falls by V1 to the cross nfet's turn-on, against C_TP over both drops: r = dC V1/(C_TP (V1 + V2)), and the offset is 2 (Id/gm) r/(2 + r). The deck factor is 1.35 to 1.55.
+**Trim.** A code adds the weights' charge dC over 0.9 V to TP. The sides' currents split in the ratio of their capacitances, so the offset is 2 (Id/gm) dC/(2 C_TP + dC). This law is shared with the model of the column ("Model of the column", under `doc/`). The run below used an earlier one, which weighed dC against C_TP (V1 + V2)/V1, and its deck factor was 1.35 to 1.55. The flow has not been run since the change.
 
-**Delay.** The SAE buffer is the two inverters of sa_latch with their fitted currents, the second one charging saei (tail gate, four reset gates, drains, 2 fF). The core is the integration (tail node, then TP by V1 and X with TP by V2 on half the tail current) and the regeneration (another VDDV/2 on half the tail current and tau ln(VDDV/imbalance)). The output chain is the deck's own delay from the X or Y crossing to DOUT.
+**Delay.** The SAE buffer is the two inverters of sa_latch with their fitted currents, the second one charging saei (tail gate, four reset gates, drains, 2 fF). The core is the integration (tail node, then TP by V1 and X with TP by V2 on half the tail current) and the regeneration (tau ln(VDDV/imbalance), while the winning side on the whole tail current takes X and TP the rest of the way to VDDV/2). These laws are shared with the model of the column. The run below used an earlier regeneration law, which took another VDDV/2 on half the tail current. The output chain is the deck's own delay from the X or Y crossing to DOUT.
 
 **Decision.** The 0.1 mV read takes the 50 mV read's time plus tau_b ln(500), with tau_b = C_X/(gm_n + gm_p) from the balance deck. Below threshold both devices carry the balance current, which goes as the geometric mean of their strengths, and gm goes with it. The deck factor is about 0.14, because the latch passes the balance point while the tail still conducts rather than sitting there.
 
