@@ -332,6 +332,52 @@ only the specification and the plan, who worked cases through the schematic.
        that way.
      - macro bench
 
+Review of the serial chain
+--------------------------
+
+The serial access to the codes (TRIM_SHIFT, TRIM_DI, TRIM_DO) defined a new control of the logic.
+Its definition was read by one reviewer with only the specification, the plan and the logic's
+note, who worked sequences through it edge by edge and confirmed the first two in Icarus.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - CAL_DONE falls only after the first shift edge, so a memory that registers it at that
+       edge still reads, and the read fires on codes that have already moved (column 0 from +15
+       to -15).
+     - moderate
+     - TRIM_SHIFT is registered first, so CAL_DONE falls one edge before the first code moves.
+     - logic testbench, read at the first shift edge
+   * - 2
+     - A load that starts one or two edges after RST_N rises loses its first shifts while the
+       reset synchroniser still holds the registers, and CAL_DONE never rises or column 0 keeps
+       the wrong sign.
+     - moderate
+     - The first edge that shifts is stated, with the wait a controller needs.
+     - logic testbench, loads started one edge early and at the stated edge
+   * - 3
+     - TRIM_SHIFT reached every code register unregistered, the worst setup path of the block,
+       with its window given only in the flow's frame. A late edge at some registers would leave
+       codes off by one bit with no sign on CAL_DONE.
+     - moderate
+     - TRIM_SHIFT and TRIM_DI are registered once each, and their setup and hold at the CLK pin
+       are given for the slow and fast corners.
+     - flow bench; Trim logic note, Serial access to the codes
+   * - 4
+     - With VDD off, nothing stated the level or state of RST_N, CLK, TRIM_SHIFT and TRIM_DI,
+       and a falling RST_N or a shift edge would lose the retained codes.
+     - moderate
+     - The datasheet and the logic note state that these inputs are on VDD_AO and must be held
+       (RST_N high, TRIM_SHIFT low, CLK quiet) while VDD is off.
+     - datasheet, Power-down and wake
+
 Found in the datasheet runs
 ---------------------------
 
@@ -374,3 +420,13 @@ These came out of the characterisation runs behind the datasheet, not from a rev
      - minor
      - The bench takes the end of the window as that read's valid time, an upper bound.
      - crossings note (7.27 ns)
+   * - 4
+     - CAL's half unit shrinks toward code +15 and grows toward -15, because the common unit of
+       the pair is weighed against a side that the code has already loaded. At ff the held-code
+       deck gives 1.86 mV at code 0, 0.44 mV at +14 and 2.64 mV at -12, so the search rounds
+       less well near the ends of the range.
+     - minor
+     - None made. The worst residual that the search can leave there is the larger of CAL's
+       shift and the step less it, 2.7 mV at ff, within the specification's 4 mV. The model
+       predicts the trend and the logic testbench runs on its tables.
+     - model bench; drift_forced row; logic testbench

@@ -91,7 +91,14 @@ The six reads at tt (same run):
 
 The worst reads at every corner are those where the weighted side wins. The model charges the whole of the code's weights to the integration, which puts 56 to 91 ps on such a read, while the transistors show about 20 ps at tt. The weights' capacitance is taken at the start of integration, with TP at VDDV, and probably counts for less as TP falls.
 
-The trim transfer is close to the schematic's trim steps ("Trim step", under `doc/`): code +15 sits 47.6 mV above code 0 in the model of the extracted core at tt, against 49.9 mV on the schematic. The model's steps compress towards the ends of the range by about 20 %, the schematic's by about 10 %. The model also has CAL's half unit weaken towards the far end of each side, because its common unit dilutes the weights already on: at ff it falls from 2.4 mV at code 0 to nothing at code +15. The forced-split drift row shows residuals near the ends of the range of up to 3.4 mV at ff, against 1.9 mV for the mismatch samples, which agrees with a rounding that no longer works there. This has not been checked on transistors directly.
+The trim transfer is close to the schematic's trim steps ("Trim step", under `doc/`): code +15 sits 47.6 mV above code 0 in the model of the extracted core at tt, against 49.9 mV on the schematic. The model's steps compress towards the ends of the range by about 20 %, the schematic's by about 10 %. The model also has CAL's half unit weaken towards the far end of each side, because its common unit dilutes the weights already on: at ff it falls from 2.4 mV at code 0 to nothing at code +15. The forced-split drift row shows residuals near the ends of the range of up to 3.4 mV at ff, against 1.9 mV for the mismatch samples, which agrees with a rounding that no longer works there. The held-code deck (`benches/held_code.sp`) on the same extracted core at ff, run by hand with CAL held low and then high at four codes, shows the same trend with a smaller spread:
+
+| Code at ff | -12 | 0 | +12 | +14 |
+|---|---|---|---|---|
+| cal_mv, model | 3.75 | 2.43 | 0.29 | 0.06 |
+| CAL's shift of the trip, transistors (held-code deck) | 2.64 | 1.86 | 0.59 | 0.44 |
+
+With a local step of about 3.1 mV near code +14, a search there leaves at most the step less CAL's shift, 2.7 mV on transistors, and near code -12 at most CAL's shift, 2.6 mV, both within the specification's 4 mV.
 
 The bench took 54 CPU-seconds a corner in that run (`/usr/bin/time`, 162 s for the three), of which the resolve run is most.
 
