@@ -59,6 +59,11 @@ wake-waveform: layout
 	signoff sim signoff/klovis_sense.toml wake --corner ss --at temp=-40 -j 1 --out build/datasheet/wake
 	$(PYTHON) benches/wake_waveform.py build/datasheet/wake/spec/wake/ss_temp_-40.0
 
+.PHONY: trim-transfer
+trim-transfer: layout
+	signoff extract signoff/core.toml sa_latch trim_array
+	$(PYTHON) benches/trim_transfer.py
+
 .PHONY: pair-mismatch
 pair-mismatch:
 	$(PYTHON) benches/pair_mismatch.py

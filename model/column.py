@@ -70,7 +70,8 @@ def trip_mv(parameters, code, cal=False):
     """Trip shift from code 0 with CAL low, mV of V(INP) - V(INN)."""
     tp, tq = side_steps(parameters, code, cal)
     base = parameters.c_side
-    return trim_shift(parameters.current_per_gm, base + tp, base + tq) * 1e3
+    return trim_shift(parameters.current_per_gm, base + tp, base + tq, parameters.c_x,
+                      parameters.tp_drop, parameters.x_drop) * 1e3
 
 
 def transfer(parameters):

@@ -99,14 +99,17 @@ def regeneration_time(tau, start, vdd, c_tp, c_x, x_drop, i_tail):
     return tau * math.log(vdd / start) + (c_tp + c_x) * max(vdd / 2 - x_drop, 0.0) / i_tail
 
 
-def trim_shift(current_per_gm, c_tp, c_tq):
+def trim_shift(current_per_gm, c_tp, c_tq, c_x=0.0, tp_drop=1.0, x_drop=0.0):
     """Split that balances TP's capacitance against TQ's, in the unit of current_per_gm.
 
-    Each side takes its node down by the same drop before its cross nfet conducts, so the
-    decision is even when the side currents stand in the ratio of the capacitances.
-    With I_P + I_Q = It and I_P - I_Q = gm Vin, that gives Vin = 2 (Id/gm) (C_P - C_Q) / (C_P + C_Q).
+    The decision is even when both sides end integration together (integration_time), so the
+    side currents stand in the ratio of the charges Q = C_TP (V1 + V2) + C_X V2 that they must
+    remove. With I_P + I_Q = It and I_P - I_Q = gm Vin, that gives
+    Vin = 2 (Id/gm) (Q_P - Q_Q) / (Q_P + Q_Q). X carries no weight, so its charge dilutes the trim.
     """
-    return 2 * current_per_gm * (c_tp - c_tq) / (c_tp + c_tq)
+    charge_p = c_tp * (tp_drop + x_drop) + c_x * x_drop
+    charge_q = c_tq * (tp_drop + x_drop) + c_x * x_drop
+    return 2 * current_per_gm * (charge_p - charge_q) / (charge_p + charge_q)
 
 
 # The SAE buffer is not sized by the flow; its devices are read from sa_latch.
@@ -287,9 +290,11 @@ class Column:
     # trim, mV
 
     def trim_offset(self, s, code):
-        """Offset that a code on TP adds: the sides' currents split in the ratio of their capacitances."""
+        """Offset that a code on TP adds: the sides' currents split in the ratio of their charges."""
         own = self.c_tp_own(s)
-        return trim_shift(self.current_per_gm(s), own + self.trim_step_cap(s, code), own) * 1e3
+        tp_drop, x_drop = self.thresholds(s)
+        return trim_shift(self.current_per_gm(s), own + self.trim_step_cap(s, code), own,
+                          self.c_x(s), tp_drop, x_drop) * 1e3
 
     # reset, ns
 

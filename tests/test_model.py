@@ -55,6 +55,12 @@ def test_trim_shift_and_its_sign():
     assert equations.trim_shift(0.12, 10, 11) == pytest.approx(-2 * 0.12 / 21)
 
 
+def test_trim_shift_counts_the_charge_of_x():
+    # charges 11 x 1.7 + 10 x 0.8 = 26.7 and 10 x 1.7 + 8 = 25 fC
+    assert equations.trim_shift(0.12, 11, 10, 10, 0.9, 0.8) == pytest.approx(2 * 0.12 * 1.7 / 51.7)
+    assert equations.trim_shift(0.12, 10, 11, 10, 0.9, 0.8) == pytest.approx(-2 * 0.12 * 1.7 / 51.7)
+
+
 # trim transfer
 
 def test_transfer_rises_with_the_code_and_is_zero_at_zero():
@@ -62,7 +68,8 @@ def test_transfer_rises_with_the_code_and_is_zero_at_zero():
     assert [code for code, _, _ in rows] == list(range(-15, 16))
     trims = {code: trim for code, trim, _ in rows}
     assert trims[0] == 0
-    assert trims[15] == pytest.approx(2 * 0.12 * 15 * UNIT / (20 + 15 * UNIT) * 1e3)
+    # charges (10 + 15 UNIT) x 1.7 + 10 x 0.8 and 10 x 1.7 + 10 x 0.8
+    assert trims[15] == pytest.approx(2 * 0.12 * 15 * UNIT * 1.7 / (50 + 15 * UNIT * 1.7) * 1e3)
     assert trims[-15] == pytest.approx(-trims[15])
     assert all(b > a for a, b in zip(list(trims.values()), list(trims.values())[1:]))
 
@@ -82,14 +89,14 @@ def test_steps_of_a_binary_trim():
     figures = column.step_figures(column.transfer(parameters(steps_tp=weights, steps_tq=weights)))
     assert figures["largest_step_steps"] == pytest.approx(1.0, abs=0.01)
     assert figures["smallest_step_steps"] == pytest.approx(1.0, abs=0.01)
-    assert figures["step_mv"] == pytest.approx(2 * 0.12 * small / 20 * 1e3, rel=0.01)
+    assert figures["step_mv"] == pytest.approx(2 * 0.12 * small * 1.7 / 50 * 1e3, rel=0.01)
 
 
 def test_compression_at_the_ends_of_the_range():
     figures = column.step_figures(column.transfer(parameters()))
     # the step at code 0 against the mean of codes -15 to 15
-    middle = 2 * 0.12 * UNIT / (20 + UNIT)
-    mean = 2 * 2 * 0.12 * 15 * UNIT / (20 + 15 * UNIT) / 30
+    middle = 2 * 0.12 * UNIT * 1.7 / (50 + UNIT * 1.7)
+    mean = 2 * 2 * 0.12 * 15 * UNIT * 1.7 / (50 + 15 * UNIT * 1.7) / 30
     assert figures["largest_step_steps"] == pytest.approx(middle / mean, rel=1e-6)
 
 

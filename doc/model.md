@@ -12,11 +12,13 @@ signoff sim signoff/klovis_sense.toml model --corner tt
 
 Units are fF, V, uA, uA/V and ns, so C V / I comes out in ns. P and Q are the sides of INP and INN, and W is the side that wins a read (P when DOUT goes to 1).
 
-**Trim transfer.** Each side takes its TP node down by the same drop before its cross nfet conducts, so a read is even when the side currents stand in the ratio of the side capacitances. With I_P + I_Q = It and I_P - I_Q = gm Vin that gives
+**Trim transfer.** A read is even when both sides end integration together (Integration, below). Each side must remove the charge Q = C_TP (V1 + V2) + C_X V2 from its TP and X nodes, so the side currents stand in the ratio of those charges. With I_P + I_Q = It and I_P - I_Q = gm Vin that gives
 
-    Vtrip = 2 (Id/gm) (C_P - C_Q) / (C_P + C_Q)
+    Vtrip = 2 (Id/gm) (Q_P - Q_Q) / (Q_P + Q_Q)
 
-A positive code adds the weights of its bits to C_P, a negative code to C_Q, and CAL adds its half-unit pair to both. `trim_mv(code)` is Vtrip at the code with CAL low (zero at code 0), and `cal_mv(code)` is what CAL high adds at that code. As an example at tt, bit 0 adds 0.33 fF to a 10 fF node with Id/gm = 118 mV, so code +1 moves the trip by 2 x 118 x 0.33 / 20.3 = 3.8 mV. The law compresses towards the ends of the range, where the added capacitance is no longer small against the node.
+X carries no weight, so its charge dilutes the trim.
+
+A positive code adds the weights of its bits to C_P, a negative code to C_Q, and CAL adds its half-unit pair to both. `trim_mv(code)` is Vtrip at the code with CAL low (zero at code 0), and `cal_mv(code)` is what CAL high adds at that code. As an example, take bit 0 adding 0.33 fF to a 10 fF TP node, with 10 fF on X, V1 = 0.9 V, V2 = 0.8 V and Id/gm = 118 mV. The charges are 17.56 and 25 fC, so code +1 moves the trip by 2 x 118 x 0.33 x 1.7 / 50.56 = 2.6 mV. Without X's charge the same numbers would give 3.8 mV. The law compresses towards the ends of the range, where the added capacitance is no longer small against the node.
 
 **Integration.** The tail node first falls from its reset level on the whole tail current, then half the tail current takes the winning TP down by V1, to the cross nfet's turn-on, and X with it by V2 = |Vtp|:
 
@@ -61,7 +63,7 @@ The bench runs `benches/resolve.sp` as it is, with one echo added ahead of its w
 
 The model's delay is a prediction from the parameters above. No figure of the resolve run enters it, and none of its parameters was chosen by comparison with it. The laws of integration and regeneration were checked only against the node waveforms of a block run at code 0 and 50 mV (a scratch run at tt). There the sizing flow's earlier regeneration law, which carried X and TP another VDDV/2 on half the tail current, gave about 240 ps where X took about 130 ps from the end of integration to VDDV/2, so the shared law now slews the rest of the way on the whole tail current.
 
-Figures from `make transfer-tables` on 2026-12-25, which runs the model bench at each corner on the extracted core (signoff's table says "on the schematic" because power_gate, precharge_eq and column_mux are not drawn). "Model" figures come from the model's equations, "transistors" from the resolve bench's own reads in the same run.
+Figures from `make transfer-tables` on 2026-12-25 (the run after the trim law took X's charge in), which runs the model bench at each corner on the extracted core (signoff's table says "on the schematic" because power_gate, precharge_eq and column_mux are not drawn). "Model" figures come from the model's equations, "transistors" from the resolve bench's own reads in the same run.
 
 | Figure | Source | tt | ss | ff |
 |---|---|---|---|---|
@@ -70,13 +72,14 @@ Figures from `make transfer-tables` on 2026-12-25, which runs the model bench at
 | resolve delay, worst of six | transistors | 0.749 ns | 1.091 ns | 0.601 ns |
 | tau | model, from the regeneration run | 74.6 ps | 80.0 ps | 63.4 ps |
 | t_int, code 0 | model | 243 ps | 340 ps | 182 ps |
-| mean trim step, codes -15 to +15 | model | 3.17 mV | 2.34 mV | 3.96 mV |
-| trim_mv at code +15 | model | 47.6 mV | 35.1 mV | 59.4 mV |
-| largest step over the mean step | model | 1.22 | 1.21 | 1.22 |
-| cal_mv at code 0 | model | 1.92 mV | 1.42 mV | 2.43 mV |
-| worst residual after a rounding search | model | 1.94 mV | 1.41 mV | 2.42 mV |
+| mean trim step, codes -15 to +15 | model | 2.31 mV | 1.69 mV | 2.95 mV |
+| trim_mv at code +15 | model | 34.7 mV | 25.4 mV | 44.3 mV |
+| trip at code +15 less code 0 | transistors, held-code deck (`make trim-transfer`) | 38.3 mV | 26.4 mV | 49.2 mV |
+| largest step over the mean step | model | 1.15 | 1.14 | 1.15 |
+| cal_mv at code 0 | model | 1.33 mV | 0.98 mV | 1.72 mV |
+| worst residual after a rounding search | model | 1.33 mV | 0.96 mV | 1.70 mV |
 | input-referred noise | model, an estimate | 387 uV rms | 303 uV rms | 498 uV rms |
-| log10 of the error rate at 50 mV less the residual | model, an estimate | -3358 | -5603 | -1988 |
+| log10 of the error rate at 50 mV less the residual | model, an estimate | -3444 | -5707 | -2049 |
 
 The six reads at tt (same run):
 
@@ -91,11 +94,13 @@ The six reads at tt (same run):
 
 The worst reads at every corner are those where the weighted side wins. The model charges the whole of the code's weights to the integration, which puts 56 to 91 ps on such a read, while the transistors show about 20 ps at tt. The weights' capacitance is taken at the start of integration, with TP at VDDV, and probably counts for less as TP falls.
 
-The trim transfer is close to the schematic's trim steps ("Trim step", under `doc/`): code +15 sits 47.6 mV above code 0 in the model of the extracted core at tt, against 49.9 mV on the schematic. The model's steps compress towards the ends of the range by about 20 %, the schematic's by about 10 %. The model also has CAL's half unit weaken towards the far end of each side, because its common unit dilutes the weights already on: at ff it falls from 2.4 mV at code 0 to nothing at code +15. The forced-split drift row shows residuals near the ends of the range of up to 3.4 mV at ff, against 1.9 mV for the mismatch samples, which agrees with a rounding that no longer works there. The held-code deck (`benches/held_code.sp`) on the same extracted core at ff, run by hand with CAL held low and then high at four codes, shows the same trend with a smaller spread:
+The first law of the trim balanced the side capacitances alone and left X's charge out. Its transfer sat 25 to 35 % above the transistors of the same extracted core (code +15 at 47.6 mV against 38.3 mV at tt), which `make trim-transfer` showed. The law above follows from the model's own integration equation, and with it the model sits 4 to 10 % below the transistors at code +15 and within 6 % at code +1 (2.67 mV against 2.84 mV at tt). The plot `doc/trim_transfer_corners.png` draws both at the three corners.
+
+The model's steps compress towards the ends of the range by about 15 %. CAL's half unit weakens towards the far end of the positive side and grows on the negative side, because its common unit is weighed against a side that the code has already loaded. At ff it falls from 1.7 mV at code 0 to 0.35 mV at code +15. The forced-split drift row shows residuals near the ends of the range of up to 3.4 mV at ff, against 1.9 mV for the mismatch samples, which agrees with a rounding that works less well there. The held-code deck (`benches/held_code.sp`) on the same extracted core at ff, run by hand with CAL held low and then high at four codes, shows the same:
 
 | Code at ff | -12 | 0 | +12 | +14 |
 |---|---|---|---|---|
-| cal_mv, model | 3.75 | 2.43 | 0.29 | 0.06 |
+| cal_mv, model | 2.46 | 1.72 | 0.55 | 0.41 |
 | CAL's shift of the trip, transistors (held-code deck) | 2.64 | 1.86 | 0.59 | 0.44 |
 
 With a local step of about 3.1 mV near code +14, a search there leaves at most the step less CAL's shift, 2.7 mV on transistors, and near code -12 at most CAL's shift, 2.6 mV, both within the specification's 4 mV.
@@ -108,9 +113,9 @@ The bench took 54 CPU-seconds a corner in that run (`/usr/bin/time`, 162 s for t
 
 ## Row and planted fault on the model
 
-The row `model_trim_steps` holds the model's largest step between adjacent codes to 1.5 mean steps at every corner. A rounding search leaves at most half the step that holds the offset, so 1.5 steps leave 0.75 of the largest step, 5.0 mV at ff and 105 C, which is 3.75 mV and within the specification's 4 mV residual. The healthy core gives 1.21 to 1.22.
+The row `model_trim_steps` holds the model's largest step between adjacent codes to 1.5 mean steps at every corner. A rounding search leaves at most half the step that holds the offset, so 1.5 steps leave 0.75 of the largest step, 5.0 mV at ff and 105 C, which is 3.75 mV and within the specification's 4 mV residual. The healthy core gives 1.14 to 1.15.
 
-The planted fault `trim_bit1_short` (`tests/faults/trim_bit1_short.patch`) types bit 1's two weights at the unit length in the block file, and the drawn core follows it. Codes 1 and 2 then trip alike and code 4 lies two units above code 3. Applied to a copy of the project, with the core redrawn, the model bench gave a largest step of 2.42, 2.40 and 2.46 steps at tt, ss and ff, so the row fails at every corner, while `model_delay` stays met (10.6, 11.0 and 10.5 %).
+The planted fault `trim_bit1_short` (`tests/faults/trim_bit1_short.patch`) types bit 1's two weights at the unit length in the block file, and the drawn core follows it. Codes 1 and 2 then trip alike and code 4 lies two units above code 3. Applied to a copy of the project with the core redrawn, and with the first law of the trim, the model bench gave a largest step of 2.42, 2.40 and 2.46 steps at tt, ss and ff, so the row fails at every corner, while `model_delay` stays met (10.6, 11.0 and 10.5 %).
 
 ## Tests
 
