@@ -1,6 +1,19 @@
 * leakage: power-down current of the eight gated columns, header sees the full supply
-.include ../design/column.spice
-.include ../design/sense_array.spice
+
+* The column of design/column.spice with its three VDD_AO loads brought out apart: the power
+* gate's PD inverter, the latch's output stage and the trim drivers. The eight columns then
+* share one feed for each, which measures them apart.
+.subckt column_split VDD VDD_AO_GATE VDD_AO_LATCH VDD_AO_TRIM VSS PD PRE_B SAE SEL0 SEL1 SEL2 SEL3
++ BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 CAL TS TM0 TM1 TM2 TM3 DOUT
+xgate VDD VDD_AO_GATE VDDV VSS PD PDH PDBH power_gate
+xpre VDD VSS PRE_B PDH PDBH BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 precharge_eq
+xmux VDD VDDV VSS SEL0 SEL1 SEL2 SEL3 BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 SL SLB column_mux
+xsa VDDV VDD_AO_LATCH VSS PD SAE SL SLB TP TQ DOUT sa_latch
+xtrim VDD_AO_TRIM VSS TS TM0 TM1 TM2 TM3 CAL TP TQ trim_array
+cwsl SL VSS 2.0f
+cwslb SLB VSS 2.0f
+cwv VDDV VSS 5.0f
+.ends column_split
 
 * four bitline pairs of one column, 60 fF each with a cell, returning through CELLS
 .subckt column_bitlines BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 WL DATA DATA_B CELLS
@@ -36,6 +49,11 @@ rsupply supply vdd 1
 vsupply_ao supply_ao 0 {vdd_ao}
 rsupply_ao supply_ao vdd_ao 1
 
+* always-on feeds, measured
+vao_gate vdd_ao ao_gate 0
+vao_latch vdd_ao ao_latch 0
+vao_trim vdd_ao ao_trim 0
+
 * array ground return, measured
 vcells cells 0 0
 
@@ -66,14 +84,15 @@ rtm low_source tm 1k
 vdata data 0 {vdd}
 vdata_b data_b 0 0
 
-xdut vdd vdd_ao 0 pd pre_b sae sel0 sel1 sel2 sel3
-+ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
-+ bl16 bl17 bl18 bl19 bl20 bl21 bl22 bl23 bl24 bl25 bl26 bl27 bl28 bl29 bl30 bl31
-+ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
-+ blb16 blb17 blb18 blb19 blb20 blb21 blb22 blb23 blb24 blb25 blb26 blb27 blb28 blb29 blb30 blb31
-+ cal ts0 ts1 ts2 ts3 ts4 ts5 ts6 ts7
-+ tm tm tm tm tm tm tm tm tm tm tm tm tm tm tm tm tm tm tm tm tm tm tm tm tm tm tm tm tm tm tm tm
-+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 sense_array
+* the eight columns of design/sense_array.spice
+xcol0 vdd ao_gate ao_latch ao_trim 0 pd pre_b sae sel0 sel1 sel2 sel3 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 cal ts0 tm tm tm tm dout0 column_split
+xcol1 vdd ao_gate ao_latch ao_trim 0 pd pre_b sae sel0 sel1 sel2 sel3 bl4 bl5 bl6 bl7 blb4 blb5 blb6 blb7 cal ts1 tm tm tm tm dout1 column_split
+xcol2 vdd ao_gate ao_latch ao_trim 0 pd pre_b sae sel0 sel1 sel2 sel3 bl8 bl9 bl10 bl11 blb8 blb9 blb10 blb11 cal ts2 tm tm tm tm dout2 column_split
+xcol3 vdd ao_gate ao_latch ao_trim 0 pd pre_b sae sel0 sel1 sel2 sel3 bl12 bl13 bl14 bl15 blb12 blb13 blb14 blb15 cal ts3 tm tm tm tm dout3 column_split
+xcol4 vdd ao_gate ao_latch ao_trim 0 pd pre_b sae sel0 sel1 sel2 sel3 bl16 bl17 bl18 bl19 blb16 blb17 blb18 blb19 cal ts4 tm tm tm tm dout4 column_split
+xcol5 vdd ao_gate ao_latch ao_trim 0 pd pre_b sae sel0 sel1 sel2 sel3 bl20 bl21 bl22 bl23 blb20 blb21 blb22 blb23 cal ts5 tm tm tm tm dout5 column_split
+xcol6 vdd ao_gate ao_latch ao_trim 0 pd pre_b sae sel0 sel1 sel2 sel3 bl24 bl25 bl26 bl27 blb24 blb25 blb26 blb27 cal ts6 tm tm tm tm dout6 column_split
+xcol7 vdd ao_gate ao_latch ao_trim 0 pd pre_b sae sel0 sel1 sel2 sel3 bl28 bl29 bl30 bl31 blb28 blb29 blb30 blb31 cal ts7 tm tm tm tm dout7 column_split
 
 xarray0 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 wl data data_b cells column_bitlines
 xarray1 bl4 bl5 bl6 bl7 blb4 blb5 blb6 blb7 wl data data_b cells column_bitlines
@@ -84,7 +103,15 @@ xarray5 bl20 bl21 bl22 bl23 blb20 blb21 blb22 blb23 wl data data_b cells column_
 xarray6 bl24 bl25 bl26 bl27 blb24 blb25 blb26 blb27 wl data data_b cells column_bitlines
 xarray7 bl28 bl29 bl30 bl31 blb28 blb29 blb30 blb31 wl data data_b cells column_bitlines
 
-* DOUT port loads
+* DOUT wire estimates to the macro edge, then the port loads
+cwd0 dout0 0 3.0f
+cwd1 dout1 0 3.0f
+cwd2 dout2 0 3.0f
+cwd3 dout3 0 3.0f
+cwd4 dout4 0 3.0f
+cwd5 dout5 0 3.0f
+cwd6 dout6 0 3.0f
+cwd7 dout7 0 3.0f
 cdout0 dout0 0 10f
 cdout1 dout1 0 10f
 cdout2 dout2 0 10f
@@ -96,13 +123,13 @@ cdout7 dout7 0 10f
 
 * VDDV starts from 0 V. The operating point puts every other gated node at its level for an
 * empty VDDV, and the keepers set the bitlines.
-.ic v(xdut.xcol0.vddv)=0 v(xdut.xcol1.vddv)=0 v(xdut.xcol2.vddv)=0 v(xdut.xcol3.vddv)=0
-+ v(xdut.xcol4.vddv)=0 v(xdut.xcol5.vddv)=0 v(xdut.xcol6.vddv)=0 v(xdut.xcol7.vddv)=0
+.ic v(xcol0.vddv)=0 v(xcol1.vddv)=0 v(xcol2.vddv)=0 v(xcol3.vddv)=0
++ v(xcol4.vddv)=0 v(xcol5.vddv)=0 v(xcol6.vddv)=0 v(xcol7.vddv)=0
 
 .control
 set num_threads=1
-save i(vsupply) i(vsupply_ao) i(vcells) v(vdd) v(bl0) v(blb31)
-+ v(xdut.xcol0.vddv) v(xdut.xcol3.vddv) v(xdut.xcol7.vddv) v(xdut.xcol0.xmux.sel_b1) v(xdut.xcol7.xmux.sel_b1)
+save i(vsupply) i(vsupply_ao) i(vcells) i(vao_gate) i(vao_latch) i(vao_trim) v(vdd) v(bl0) v(blb31)
++ v(xcol0.vddv) v(xcol3.vddv) v(xcol7.vddv) v(xcol0.xmux.sel_b1) v(xcol7.xmux.sel_b1)
 + v(dout0) v(dout7)
 tran 0.5n 300n
 
@@ -112,9 +139,9 @@ let vddv_end = -1
 let gated_start = -1
 let vdd_pin = -1
 let bl_level = -1
-meas tran vddv_start max v(xdut.xcol0.vddv) from=0 to=1n
-meas tran vddv_end max v(xdut.xcol7.vddv) from=299n to=300n
-meas tran gated_start max v(xdut.xcol0.xmux.sel_b1) from=0 to=1n
+meas tran vddv_start max v(xcol0.vddv) from=0 to=1n
+meas tran vddv_end max v(xcol7.vddv) from=299n to=300n
+meas tran gated_start max v(xcol0.xmux.sel_b1) from=0 to=1n
 meas tran vdd_pin avg v(vdd) from=200n to=300n
 meas tran bl_level avg v(bl0) from=200n to=300n
 if vddv_start < 0 or vddv_end < 0 or gated_start < 0 or vdd_pin < 0 or bl_level < 0
@@ -144,10 +171,10 @@ if dout_high > 0.1 or dout_high7 > 0.1
   quit 1
 end
 
-* currents for benches/leakage_window.py, which takes the steady figures
+* currents for benches/leakage.py, which takes the steady figures
 set wr_singlescale
 set wr_vecnames
-wrdata leakage_currents.txt i(vsupply) i(vsupply_ao) i(vcells)
+wrdata leakage_currents.txt i(vsupply) i(vsupply_ao) i(vcells) i(vao_gate) i(vao_latch) i(vao_trim)
 
 let bitline_drop_mv = 1000*(vdd_pin-bl_level)
 echo bitline_drop_mv = $&bitline_drop_mv

@@ -1,4 +1,4 @@
-"""Steady supply currents from the files that benches/leakage.sp and benches/awake.sp write."""
+"""Steady supply currents from the files that the leakage decks and benches/awake.sp write."""
 
 import os
 import pathlib
@@ -7,13 +7,27 @@ import sys
 import numpy as np
 
 DATA = "leakage_currents.txt"
-COLUMNS = ("time", "i(vsupply)", "i(vsupply_ao)", "i(vcells)")
+COLUMNS = ("time", "i(vsupply)", "i(vsupply_ao)", "i(vcells)", "i(vao_gate)", "i(vao_latch)", "i(vao_trim)")
 AWAKE_DATA = "awake_currents.txt"
 AWAKE_COLUMNS = ("time", "i(vsupply)", "i(vsupply_ao)")
+LOGIC_DATA = "logic_currents.txt"
+LOGIC_COLUMNS = ("time", "i(vsupply_ao)")
+LOGIC_STATE = "logic_state.txt"
+LOGIC_OUTPUTS = ("reset_n", "pd_sync", "cal", "cal_done") + tuple(f"ts{c}" for c in range(8)) + tuple(f"tm{b}" for b in range(32))
+LOGIC_STATE_COLUMNS = ("time", "v(vdd_ao)") + tuple(f"v(xlogic.{name})" for name in LOGIC_OUTPUTS)
 
 # Two back-to-back windows, late in the 300 ns run; the later one gives the figure.
 WINDOWS = ((100e-9, 200e-9), (200e-9, 300e-9))
+# The logic's run lasts 600 ns, so that a calibration can finish before its windows.
+LOGIC_WINDOWS = ((400e-9, 500e-9), (500e-9, 600e-9))
 STEADY = 0.05
+
+# The three always-on feeds must carry all of the always-on supply current
+FEED_BALANCE = 0.01
+
+# Register and output levels: a 1 above 0.9 of VDD_AO, a 0 below 0.1
+HIGH = 0.9
+LOW = 0.1
 
 
 class WindowError(Exception):
@@ -62,14 +76,61 @@ def steady_current(time, values, windows=WINDOWS, tolerance=STEADY):
 
 
 def figures(currents, windows=WINDOWS):
-    """Gated current (all of VDD less what the keepers pass to the bitlines), always-on current,
-    and the keepers' current into the bitlines over the last window."""
+    """Gated current (all of VDD less what the keepers pass to the bitlines), and the columns'
+    always-on groups: the keepers' current into the bitlines and the three VDD_AO feeds."""
     time = currents["time"]
     gated = -currents["i(vsupply)"] - currents["i(vcells)"]
-    always_on = -currents["i(vsupply_ao)"] + currents["i(vcells)"]
+    always_on = -currents["i(vsupply_ao)"]
+    feeds = currents["i(vao_gate)"] + currents["i(vao_latch)"] + currents["i(vao_trim)"]
+    supplied, fed = (window_mean(time, values, *windows[-1]) for values in (always_on, feeds))
+    if abs(supplied - fed) > FEED_BALANCE * abs(supplied):
+        raise WindowError(f"the always-on feeds carry {1e9 * fed:.4g} nA of the {1e9 * supplied:.4g} nA "
+                          "from VDD_AO, so a load is not on any feed")
     return {"gated_na": 1e9 * steady_current(time, gated, windows),
-            "always_on_na": 1e9 * steady_current(time, always_on, windows),
-            "keeper_na": 1e9 * window_mean(time, currents["i(vcells)"], *windows[-1])}
+            "keepers_na": 1e9 * steady_current(time, currents["i(vcells)"], windows),
+            "shifters_na": 1e9 * steady_current(time, currents["i(vao_gate)"], windows),
+            "dout_drivers_na": 1e9 * steady_current(time, currents["i(vao_latch)"], windows),
+            "trim_drivers_na": 1e9 * steady_current(time, currents["i(vao_trim)"], windows)}
+
+
+def logic_figure(currents, windows=LOGIC_WINDOWS):
+    """The logic's current from VDD_AO over the last window."""
+    return {"logic_na": 1e9 * steady_current(currents["time"], -currents["i(vsupply_ao)"], windows)}
+
+
+def expected_state(coded):
+    """Register and output levels after the logic deck's sequence: reset released and codes 0, or
+    the calibration that leaves -15 (TS 1, TM 15) on even columns and +15 on odd ones."""
+    levels = {"reset_n": 1, "pd_sync": 1, "cal": 0, "cal_done": int(coded)}
+    levels |= {f"ts{c}": int(coded and c % 2 == 0) for c in range(8)}
+    levels |= {f"tm{b}": int(coded) for b in range(32)}
+    return levels
+
+
+def check_state(table, expected):
+    """Every level at the end of the run is at the rail that the state expects."""
+    supply = table["v(vdd_ao)"][-1]
+    if supply <= 0:
+        raise WindowError(f"VDD_AO is {supply:g} V at the end of the run")
+    if missing := [name for name in expected if f"v(xlogic.{name})" not in table]:
+        raise WindowError(f"no level for {', '.join(missing)}")
+    wrong = []
+    for name, bit in expected.items():
+        level = table[f"v(xlogic.{name})"][-1] / supply
+        if not (level > HIGH if bit else level < LOW):
+            wrong.append(f"{name} at {level:.2f} of VDD_AO, expected {bit}")
+    if wrong:
+        raise WindowError("the logic is not in the state of the figure: " + ", ".join(wrong))
+
+
+GROUPS = ("keepers_na", "shifters_na", "dout_drivers_na", "trim_drivers_na", "logic_na")
+
+
+def always_on(found):
+    """The groups' sum."""
+    if missing := [name for name in GROUPS if name not in found]:
+        raise WindowError(f"no {', '.join(missing)} for the always-on sum")
+    return sum(found[name] for name in GROUPS)
 
 
 def awake_figures(currents, windows=WINDOWS):
@@ -80,17 +141,15 @@ def awake_figures(currents, windows=WINDOWS):
 
 
 def main(argv):
+    """Post script of the awake bench."""
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("error: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
-        if argv[1:] == ["awake"]:
-            found = awake_figures(read_currents(pathlib.Path(folder) / AWAKE_DATA, AWAKE_COLUMNS))
-        elif argv[1:]:
-            raise WindowError(f"unknown arguments {' '.join(argv[1:])}; give none or 'awake'")
-        else:
-            found = figures(read_currents(pathlib.Path(folder) / DATA))
+        if argv[1:] != ["awake"]:
+            raise WindowError(f"unknown arguments {' '.join(argv[1:])}; give 'awake'")
+        found = awake_figures(read_currents(pathlib.Path(folder) / AWAKE_DATA, AWAKE_COLUMNS))
     except WindowError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -61,7 +61,7 @@ def cells_netlist(names):
 
 
 def deck(source, header, netlist, folder, extra="", column=None):
-    """A runnable deck: the bench's title, the corner's header, the cells, then the bench body.
+    """A runnable deck: the bench's title, the corner's header, the cells if any, then the bench body.
 
     column replaces the column subcircuit, for tests with a stand-in of known trip.
     """
@@ -88,7 +88,8 @@ def deck(source, header, netlist, folder, extra="", column=None):
         body = re.sub(r'(?m)^\.include "[^"]*trim_sar_cosim\.spice"', '.include "trim_sar_cosim.spice"', body)
     if extra:
         body = re.sub(r"(?m)^\.end\s*$", f"{extra}\n.end", body)
-    return "\n".join([title, header, f'.include "{netlist}"', body])
+    cells = [f'.include "{netlist}"'] if netlist else []
+    return "\n".join([title, header, *cells, body])
 
 
 def run(text, folder, name):
