@@ -4,8 +4,8 @@
 * coded=0: reset, then four CLK edges that release the reset synchroniser, so every register
 * holds its reset level and the codes are 0.
 * coded=1: reset, then a calibration with DOUT low on even columns and high on odd ones, which
-* leaves codes -15 and +15. PD rises and CAL_START and DOUT fall 20 ns before CLK stops, so the
-* logic sees PD as it would before a power-down.
+* leaves codes -15 and +15. PD rises and CAL_START and DOUT fall three CLK edges before CLK
+* stops, so that the PD synchroniser takes PD in as before a real power-down.
 .param coded=0
 .param edges={4 + 56*coded}
 .param t_pd=290n

@@ -88,7 +88,7 @@ def figures(currents, windows=WINDOWS):
                           "from VDD_AO, so a load is not on any feed")
     return {"gated_na": 1e9 * steady_current(time, gated, windows),
             "keepers_na": 1e9 * steady_current(time, currents["i(vcells)"], windows),
-            "shifters_na": 1e9 * steady_current(time, currents["i(vao_gate)"], windows),
+            "pd_inverters_na": 1e9 * steady_current(time, currents["i(vao_gate)"], windows),
             "dout_drivers_na": 1e9 * steady_current(time, currents["i(vao_latch)"], windows),
             "trim_drivers_na": 1e9 * steady_current(time, currents["i(vao_trim)"], windows)}
 
@@ -123,7 +123,7 @@ def check_state(table, expected):
         raise WindowError("the logic is not in the state of the figure: " + ", ".join(wrong))
 
 
-GROUPS = ("keepers_na", "shifters_na", "dout_drivers_na", "trim_drivers_na", "logic_na")
+GROUPS = ("keepers_na", "pd_inverters_na", "dout_drivers_na", "trim_drivers_na", "logic_na")
 
 
 def always_on(found):

@@ -60,7 +60,7 @@ def test_wrong_sign_fails():
 def test_figures_from_a_written_file():
     found = leakage_window.figures(leakage_window.read_currents(CASES / "steady.txt"))
     assert found == {"gated_na": pytest.approx(7.0, rel=1e-6), "keepers_na": pytest.approx(2.0, rel=1e-6),
-                     "shifters_na": pytest.approx(0.5, rel=1e-6), "dout_drivers_na": pytest.approx(4.0, rel=1e-6),
+                     "pd_inverters_na": pytest.approx(0.5, rel=1e-6), "dout_drivers_na": pytest.approx(4.0, rel=1e-6),
                      "trim_drivers_na": pytest.approx(1.5, rel=1e-6)}
 
 
@@ -75,15 +75,15 @@ def test_keeper_current_is_taken_from_vdd_and_counted_as_always_on():
     found = leakage_window.figures(currents)
     assert found["gated_na"] == pytest.approx(7.0)
     assert found["keepers_na"] == pytest.approx(2.0)
-    assert (found["shifters_na"], found["dout_drivers_na"], found["trim_drivers_na"]) == pytest.approx((1.0, 2.0, 3.0))
+    assert (found["pd_inverters_na"], found["dout_drivers_na"], found["trim_drivers_na"]) == pytest.approx((1.0, 2.0, 3.0))
 
 
 def test_feeds_are_told_apart():
     first = flat(**{"i(vsupply)": -9e-9, "i(vsupply_ao)": -6e-9, "i(vcells)": 2e-9,
                     "i(vao_gate)": 1e-9, "i(vao_latch)": 2e-9, "i(vao_trim)": 3e-9})
     second = first | {"i(vao_gate)": first["i(vao_trim)"], "i(vao_trim)": first["i(vao_gate)"]}
-    assert leakage_window.figures(first)["shifters_na"] == pytest.approx(1.0)
-    assert leakage_window.figures(second)["shifters_na"] == pytest.approx(3.0)
+    assert leakage_window.figures(first)["pd_inverters_na"] == pytest.approx(1.0)
+    assert leakage_window.figures(second)["pd_inverters_na"] == pytest.approx(3.0)
     assert leakage_window.figures(second)["trim_drivers_na"] == pytest.approx(1.0)
 
 
@@ -159,13 +159,13 @@ def test_currents_file_read_as_a_state_file_fails():
 
 
 def test_always_on_is_the_sum_of_the_groups():
-    found = {"keepers_na": 1.0, "shifters_na": 2.0, "dout_drivers_na": 4.0, "trim_drivers_na": 8.0, "logic_na": 16.0}
+    found = {"keepers_na": 1.0, "pd_inverters_na": 2.0, "dout_drivers_na": 4.0, "trim_drivers_na": 8.0, "logic_na": 16.0}
     assert leakage_window.always_on(found) == pytest.approx(31.0)
 
 
 def test_always_on_without_the_logic_fails():
     with pytest.raises(leakage_window.WindowError, match="logic_na"):
-        leakage_window.always_on({"keepers_na": 1.0, "shifters_na": 2.0, "dout_drivers_na": 4.0, "trim_drivers_na": 8.0})
+        leakage_window.always_on({"keepers_na": 1.0, "pd_inverters_na": 2.0, "dout_drivers_na": 4.0, "trim_drivers_na": 8.0})
 
 
 @pytest.mark.parametrize("case", ["garbled.txt", "not_a_number.txt", "short_row.txt", "no_header.txt", "time_backwards.txt"])

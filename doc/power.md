@@ -143,27 +143,66 @@ The PRE_B path is the one miss, and `make power-blocks` exits non-zero because o
 
 ## Macro benches
 
-`benches/leakage.sp` powers down eight columns (`design/sense_array.spice`) with every bitline at 60 fF and a cell pull-down pair. VDDV of each column starts at 0 V by `.ic`, and the operating point puts every other gated node at its level for an empty VDDV while the keepers set the bitlines. The run lasts 300 ns. It fails if VDDV or a mux select node did not start below 50 mV, if VDDV has risen above 0.1 V by the end, or if DOUT rises above 0.1 V. The deck writes the supply currents, and `benches/leakage_window.py` (run by signoff after the deck) takes their means over two 100 ns windows by the trapezoid rule, fails if they differ by more than 5 %, and prints the later one. The cells return their current through a 0 V source, so that
+### Power-down current
 
-- `gated_na` = current from VDD − current into the cells, and
-- `always_on_na` = current from VDD_AO + current into the cells.
+The leakage bench (`benches/leakage.py`, a command bench in signoff) runs two decks one after the other at each condition and prints every figure of both.
+
+`benches/leakage.sp` powers down the eight columns with every bitline at 60 fF and a cell pull-down pair. VDDV of each column starts at 0 V by `.ic`, and the operating point puts every other gated node at its level for an empty VDDV while the keepers set the bitlines. The run lasts 300 ns. It fails if VDDV or a mux select node did not start below 50 mV, if VDDV has risen above 0.1 V by the end, or if DOUT rises above 0.1 V. The columns are instances of `column_split`, a copy of `design/column.spice` in the deck whose three VDD_AO loads have ports of their own, and the eight columns share one 0 V source for each load. A unit test holds the copy and its wiring to `design/column.spice` and `design/sense_array.spice`.
+
+`benches/leakage_logic.sp` holds trim_sar on the kit's standard cells, in the state described below. The logic has 602 cells and 6,254 transistors at present, and in the columns' deck at its 0.5 ns step it would cost 75 to 145 s of one core more (measured on the logic alone with KLU and with ngspice's default solver), while its own deck can take 5 ns steps once CLK has stopped. The logic deck uses Gear integration, because trapezoidal integration rings on a supply current that is stepped that coarsely.
+
+Each current is the mean over the last 100 ns window by the trapezoid rule, and the run fails if it differs from the window before by more than 5 % or is not positive. The windows are 100 to 300 ns for the columns and 400 to 600 ns for the logic. The script also fails if the three VDD_AO sources carry less or more than the whole VDD_AO current (1 % tolerance), which would mean a load on no source.
+
+| Figure | Group | Measured as |
+|---|---|---|
+| gated_na | the eight gated columns | current from VDD − current into the bitline cells |
+| keepers_na | keepers | current into the bitline cells, which the keepers supply from VDD |
+| pd_inverters_na | power_gate's PD input inverter | VDD_AO source of the power gates |
+| dout_drivers_na | sa_latch's VDD_AO devices: output latch, DOUT driver and run latch | VDD_AO source of the latches |
+| trim_drivers_na | trim_array's decode and drivers | VDD_AO source of the trim arrays |
+| logic_na | trim_sar, registers and gates | VDD_AO source of the logic deck |
+| always_on_na | all of the above but the gated columns | sum |
+
+#### trim_sar on standard cells
+
+`make registers` (part of `make all`) builds the logic's SPICE netlist from the RTL of the checkout, so it is never committed. Yosys's gate netlist of the reset test (`build/logic/trim_sar_gates.v`, hd cells) is read with the hd Liberty as black boxes and written as JSON. `benches/gates_to_spice.py` then writes `build/power/trim_sar_held.spice`. It maps every pin by name from the kit's `.subckt` lines (`sky130_fd_sc_hd.spice`), because Yosys's pin order is not the SPICE order, and puts VPWR and VPB on VDD_AO and VGND and VNB on VSS. A cell that the kit's SPICE lacks, a pin that it cannot map (KAPWR, for example) or a net that nothing drives stops the build. The kit's cell definitions that the netlist uses are copied after it.
+
+CLK, RST_N, PD, CAL_START and DOUT are ports of `trim_sar_held`, driven by the deck. The serial-access inputs TRIM_SHIFT and TRIM_DI, once the RTL has them, are held low inside the subcircuit by 0 V sources. Any other new input stops `make registers` with its name until `mk/registers.mk` gives it a level, so an input is never left floating.
+
+The deck applies RST_N until 5 ns with PD high and CAL_START and DOUT low. Four CLK edges from 10 to 25 ns release the reset synchroniser, and CLK then stays low. Every other register holds its reset level: codes 0, CAL and CAL_DONE low, the PD synchroniser high and the wake count 0. Before it takes the figure the script checks that reset_n, pd_sync, CAL, CAL_DONE and all 40 code outputs sit at their rails at the end of the run.
+
+The figure holds for that state only, because the level on every node decides which device of each cell leaks. `make leakage-coded` runs the same deck with `coded=1` at both VDD_AO ends, outside CI because it takes about 4 minutes of one core each. After the reset it runs a calibration at transistor level, with PD low, CAL_START high and DOUT low on even columns and high on odd ones, at 200 MHz. The search leaves code −15 on even columns and +15 on odd ones. At 290 ns PD rises and CAL_START and DOUT fall, and CLK stops after three more edges, so that the PD synchroniser has taken PD in as before a real power-down. The script checks CAL_DONE and the 40 code outputs before it takes `logic_coded_na`.
+
+#### Results
+
+The figures are from `signoff sim signoff/klovis_sense.toml leakage --corner ff --at vdd_ao=1.62` and `--at vdd_ao=1.98` (ff, VDD 1.98 V, 105 °C), and the coded state from one `make leakage-coded` run. sa_latch and trim_array are the extracted core (after `make layout`), power_gate, precharge_eq and column_mux the schematic, and trim_sar the kit's standard-cell SPICE. A leakage run takes about 55 s of one core, 11 s for the columns' deck and 44 s for the logic's, about 30 s of which ngspice spends expanding the standard cells' transistors before the run.
+
+| Figure | From | VDD_AO 1.62 V (nA) | VDD_AO 1.98 V (nA) |
+|---|---|---|---|
+| gated_na | schematic and extracted core | 7.24 | 7.24 |
+| keepers_na | schematic | 0.59 | 0.59 |
+| pd_inverters_na | schematic | 0.042 | 0.048 |
+| dout_drivers_na | extracted core | 41.3 | 62.5 |
+| trim_drivers_na | extracted core | 2.72 | 3.02 |
+| logic_na, codes 0 | standard-cell SPICE | 124.6 | 191.8 |
+| always_on_na | | 169.2 | 258.0 |
+| logic_coded_na, codes −15 and +15 | standard-cell SPICE | 125.4 | 185.4 |
+
+The logic is most of the always-on current, and of the columns' part the latch output stages draw nearly all. The codes move the logic's current by less than 4 %.
+
+Three limits of the logic's figure are known. The kit's standard-cell SPICE gives no junction areas, so the cells' drain junctions do not leak in the simulation, while every device of the columns has its areas. The netlist is Yosys's, not the routed one: the flow adds clock and hold buffers, tie cells and decap cells, which leak too, and may not use the isolation cells that abc picks. Finally, the kit's Liberty at ff, 100 °C, 1.95 V gives far more leakage than the kit's SPICE at the same conditions. For clkinv_1 it gives 0.36 and 8.7 nA with A low and high, against 0.028 and 0.37 nA from one ngspice operating point on the kit's SPICE, and its figures sum to 3.3 µA for this netlist. The bench's figure uses the same device models as every other bench.
+
+### Wake
 
 `benches/wake.sp` runs the same eight columns at 200 MHz. Reads start at 5 ns (PRE_B low 0 to 1.8 ns, word line 1.8 to 2.6 ns, SAE 2.6 to 4.8 ns into each cycle) and PD falls 0, 0.3, 1, 1.8, 2.7 or 4 ns into the first cycle, one transient per phase through `alterparam`. The stored data flips every read and even and odd columns hold opposite data, so every read has columns whose DOUT must toggle. A read counts when every DOUT ends it at the right rail. A column that already held the right level counts without a time, and the read's time is that of the last toggling DOUT to cross 90 % (or 10 %) of VDD_AO. `wake_ns` is the time from the PD edge to the first read of an unbroken run of correct reads that lasts to the end, worst over the six phases. The bench stops with an error if any VDDV is above 50 mV at release or if the last read is wrong. It also prints the VDDV dip and mean droop of column 0 over the last cycle.
 
-These figures come from the CI run of 2026-12-25 on a clean clone (`signoff run signoff/klovis_sense.toml`, schematic). A leakage run takes about 20 s of one core, a wake run about 2 min (one phase after another).
+These figures come from the CI run of 2026-12-25 on a clean clone (`signoff run signoff/klovis_sense.toml`, schematic). A wake run takes about 2 min of one core (one phase after another).
 
 | Figure | Corner | Result | Limit |
 |---|---|---|---|
-| gated_na | ff, 1.98 V, 105 °C, VDD_AO 1.62 V | 7.24 nA | 500 nA |
-| gated_na | ff, 1.98 V, 105 °C, VDD_AO 1.98 V | 7.24 nA | 500 nA |
-| always_on_na | ff, 1.98 V, 105 °C, VDD_AO 1.62 V | 7.53 nA | reported |
-| always_on_na | ff, 1.98 V, 105 °C, VDD_AO 1.98 V | 8.45 nA | reported |
-| keeper_na | ff, 1.98 V, 105 °C, VDD_AO 1.98 V | 0.59 nA | |
 | wake_ns | ss, 1.62 V, −40 °C | 6.63 ns | 8 ns |
 | wake_ns | ss, 1.62 V, 105 °C | 6.83 ns | 8 ns |
 | vddv_dip_mv, vddv_droop_mv | ss, 1.62 V, −40 °C | 17.3, 3.2 mV | |
 | vddv_dip_mv, vddv_droop_mv | ss, 1.62 V, 105 °C | 22.6, 3.5 mV | |
-
-The keepers pass only 0.59 nA to the bench's cells, so almost all of the always-on figure is drawn by the circuits on VDD_AO (level shifters, trim drivers and DOUT drivers); this run does not split it between them.
 
 The wake is set by the phase. The times of single phases below are from an earlier `signoff sim signoff/klovis_sense.toml wake --corner ss` run (schematic), which printed them per phase. A release at 0, 0.3 or 1 ns into a cycle leaves VDDV up before that cycle's SAE, and its own read is correct (2.8 to 3.9 ns after release). A release at 1.8 ns or later misses that SAE, and the first correct read is the next one, 6.6 to 6.9 ns after release for a release at 1.8 ns. The row is therefore set by the read cycle more than by the header, and a faster header would move it little: a release 2.7 ns into a cycle always waits for the next read.
