@@ -6,7 +6,9 @@
 // DOUT goes straight into a register and is judged one edge later. CAL adds half a step in the
 // column, so the first code above the last low trial is the nearest code, and it is written
 // only once PD is known to have stayed low past the last sample. The 40 code bits also form a
-// shift register (TRIM_SHIFT, TRIM_DI, TRIM_DO), and a shift always wins over a search.
+// shift register (TRIM_SHIFT, TRIM_DI, TRIM_DO), and a shift always wins over a search. TRIM_SHIFT
+// and TRIM_DI are registered first, so the codes move one edge after the edge that takes a high
+// TRIM_SHIFT, and CAL_DONE falls at that edge, one edge before they move.
 
 `timescale 1ns / 1ps
 
@@ -62,13 +64,14 @@ module trim_sar #(
     logic [7:0][4:0]             trial;
     logic [7:0]                  code_sign;
     logic [7:0][3:0]             code_magnitude;
-    logic                        shifting;
+    logic                        shift_sample, shift_in, shifting;
     logic [5:0]                  shift_count;
     logic [CHAIN_BITS-1:0]       chain, chain_shifted;
 
     logic asked, ready, start, write;
 
-    // A CAL_START registered at a shift edge is not a request. A shift edge also drops a
+    // A shift edge is one where shift_sample is high and the codes move. A CAL_START registered
+    // at a shift edge is not a request. A shift edge also drops a
     // pending request and takes priority over a start or a write below, so a search that was
     // under way never writes over a load.
     assign asked = cal_start_sample && !cal_start_last && !shifting;
@@ -118,9 +121,13 @@ module trim_sar #(
         if (!reset_n) begin
             cal_start_sample <= 1'b0;
             dout_sample <= '0;
+            shift_sample <= 1'b0;
+            shift_in <= 1'b0;
         end else begin
             cal_start_sample <= CAL_START;
             dout_sample <= DOUT;
+            shift_sample <= TRIM_SHIFT;
+            shift_in <= TRIM_DI;
         end
     end
 
@@ -131,7 +138,7 @@ module trim_sar #(
             request <= 1'b0;
         end else begin
             cal_start_last <= cal_start_sample;
-            if (start || TRIM_SHIFT)
+            if (start || shift_sample)
                 request <= 1'b0;
             else if (asked && !CAL && !settling)
                 request <= 1'b1;
@@ -149,7 +156,7 @@ module trim_sar #(
             slot <= '0;
             ones <= '0;
             trial <= '0;
-        end else if (TRIM_SHIFT) begin
+        end else if (shift_sample) begin
             CAL <= 1'b0;
             settling <= 1'b0;
         end else if (start) begin
@@ -197,36 +204,42 @@ module trim_sar #(
     for (genvar c = 0; c < 8; c++) begin : link
         assign chain[CHAIN_BITS - 1 - 5*c -: 5] = {code_sign[c], code_magnitude[c]};
     end
-    assign chain_shifted = {chain[CHAIN_BITS-2:0], TRIM_DI};
+    assign chain_shifted = {chain[CHAIN_BITS-2:0], shift_in};
     assign TRIM_DO = chain[CHAIN_BITS-1];
 
-    // Code registers. CAL_DONE is low while the chain shifts, and rises again one edge after a
-    // shift only when the shifts since the last write add up to whole codes.
+    // Code registers. CAL_DONE rises again one edge after a shift only when the shifts since the
+    // last write add up to whole codes.
     always_ff @(posedge CLK or negedge reset_n) begin
         if (!reset_n) begin
-            CAL_DONE <= 1'b0;
             code_sign <= '0;
             code_magnitude <= '0;
             shifting <= 1'b0;
             shift_count <= '0;
         end else begin
-            shifting <= TRIM_SHIFT;
-            if (TRIM_SHIFT) begin
-                CAL_DONE <= 1'b0;
+            shifting <= shift_sample;
+            if (shift_sample) begin
                 shift_count <= shift_count == 6'(CHAIN_BITS - 1) ? '0 : shift_count + 1'b1;
                 for (int c = 0; c < 8; c++)
                     {code_sign[c], code_magnitude[c]} <= chain_shifted[CHAIN_BITS - 1 - 5*c -: 5];
-            end else if (start) begin
-                CAL_DONE <= 1'b0;
             end else if (write) begin
-                CAL_DONE <= 1'b1;
                 shift_count <= '0;
                 for (int c = 0; c < 8; c++)
                     {code_sign[c], code_magnitude[c]} <= sign_magnitude(rounded(trial[c]));
-            end else if (shifting && shift_count == '0) begin
-                CAL_DONE <= 1'b1;
             end
         end
+    end
+
+    // CAL_DONE takes TRIM_SHIFT straight from the port, besides shift_sample, so that it falls at
+    // the edge that registers a shift, one edge before the codes move. A memory that registers
+    // CAL_DONE at the edge of a read then never fires on a moving code. A write at that edge
+    // still stores its codes, but CAL_DONE stays low because they are about to move.
+    always_ff @(posedge CLK or negedge reset_n) begin
+        if (!reset_n)
+            CAL_DONE <= 1'b0;
+        else if (TRIM_SHIFT || shift_sample || start)
+            CAL_DONE <= 1'b0;
+        else if (write || (shifting && shift_count == '0))
+            CAL_DONE <= 1'b1;
     end
 
     // Trial code during a search, stored code otherwise

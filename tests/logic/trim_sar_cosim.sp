@@ -33,13 +33,14 @@ vcal cal_start 0 pwl(0 0 101n 0 101.05n {vdd_ao} 111n {vdd_ao} 111.05n 0
 + 391n 0 391.05n {vdd_ao} 401n {vdd_ao} 401.05n 0)
 vsplit split 0 0
 
-* 40 shifts from the edge at 545 ns, loading codes -6, 11, -1, 0, 13, -14, 3 and -8
-vshift trim_shift 0 pwl(0 0 541.5n 0 541.55n {vdd_ao} 741.5n {vdd_ao} 741.55n 0)
-vdi trim_di 0 pwl(0 0 541.5n 0 541.55n {vdd_ao} 546.5n {vdd_ao} 546.55n 0 551.5n 0 551.55n {vdd_ao}
-+ 561.5n {vdd_ao} 561.55n 0 571.5n 0 571.55n {vdd_ao} 576.5n {vdd_ao} 576.55n 0 581.5n 0 581.55n {vdd_ao}
-+ 596.5n {vdd_ao} 596.55n 0 611.5n 0 611.55n {vdd_ao} 616.5n {vdd_ao} 616.55n 0 646.5n 0 646.55n {vdd_ao}
-+ 656.5n {vdd_ao} 656.55n 0 661.5n 0 661.55n {vdd_ao} 686.5n {vdd_ao} 686.55n 0 706.5n 0 706.55n {vdd_ao}
-+ 726.5n {vdd_ao} 726.55n 0)
+* TRIM_SHIFT and TRIM_DI registered at the 40 edges from 540 ns, so the codes move at the edges
+* from 545 ns to 740 ns, loading codes -6, 11, -1, 0, 13, -14, 3 and -8
+vshift trim_shift 0 pwl(0 0 536.5n 0 536.55n {vdd_ao} 736.5n {vdd_ao} 736.55n 0)
+vdi trim_di 0 pwl(0 0 536.5n 0 536.55n {vdd_ao} 541.5n {vdd_ao} 541.55n 0 546.5n 0 546.55n {vdd_ao}
++ 556.5n {vdd_ao} 556.55n 0 566.5n 0 566.55n {vdd_ao} 571.5n {vdd_ao} 571.55n 0 576.5n 0 576.55n {vdd_ao}
++ 591.5n {vdd_ao} 591.55n 0 606.5n 0 606.55n {vdd_ao} 611.5n {vdd_ao} 611.55n 0 641.5n 0 641.55n {vdd_ao}
++ 651.5n {vdd_ao} 651.55n 0 656.5n 0 656.55n {vdd_ao} 681.5n {vdd_ao} 681.55n 0 701.5n 0 701.55n {vdd_ao}
++ 721.5n {vdd_ao} 721.55n 0)
 
 xlogic clk rst_n cal_start pd dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
 + trim_shift trim_di cal cal_done ts0 ts1 ts2 ts3 ts4 ts5 ts6 ts7
@@ -66,7 +67,7 @@ cdo trim_do 0 5f
 set num_threads=1
 stop when time=300n
 stop when time=380n
-stop when time=540n
+stop when time=535n
 tran 20p 770n
 
 * first calibration, read at the first stop
@@ -123,8 +124,8 @@ let cal_done_second = v(cal_done)[last] / v(vdd_ao)[last]
 echo "codes: $&code"
 print codes_wrong_second cal_done_second
 
-* Shift out and in. Bit k stands on TRIM_DO before the shift edge at 545 + 5k ns and is read
-* 1 ns ahead of it. The second calibration's codes leave column 0 first, sign and then
+* Shift out and in. Bit k stands on TRIM_DO before the edge at 545 + 5k ns that moves it out,
+* and is read 1 ns ahead of it. The second calibration's codes leave column 0 first, sign and then
 * magnitude from the MSB, and the loaded codes must stand with CAL_DONE high again.
 resume
 let last = length(time) - 1
@@ -157,9 +158,13 @@ let codes_wrong_load = 8 * mean(abs(code - want) gt 0.5)
 let done_in_shift = -1
 meas tran done_in_shift find v(cal_done) at=640n
 let cal_done_in_shift = done_in_shift / level
+* CAL_DONE low after the edge at 540 ns that registers TRIM_SHIFT, before the codes move at 545 ns
+let done_registered = -1
+meas tran done_registered find v(cal_done) at=543n
+let cal_done_at_register = done_registered / level
 let cal_done_loaded = v(cal_done)[last] / level
 echo "bits: $&bits"
 echo "codes: $&code"
-print shift_bits_wrong codes_wrong_load cal_done_in_shift cal_done_loaded
+print shift_bits_wrong codes_wrong_load cal_done_at_register cal_done_in_shift cal_done_loaded
 .endc
 .end

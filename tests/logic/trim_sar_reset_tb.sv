@@ -149,6 +149,17 @@ module trim_sar_reset_tb;
         #0.1 sample("reset during a shift");
         sample_cycles(4, "reset during a shift");
 
+        // Release with TRIM_SHIFT already high, so the first edges that take it are still in reset
+        TRIM_SHIFT = 1'b1;
+        TRIM_DI = 1'b1;
+        RST_N = 1'b1;
+        for (int k = 0; k < 42; k++) begin
+            TRIM_DI = k % 4 == 2;
+            sample_cycles(1, "shift from reset release");
+        end
+        TRIM_SHIFT = 1'b0;
+        sample_cycles(3, "after a shift from reset release");
+
 `ifdef GATES
         $display("trim_sar_reset_tb on the gate netlist took %0d samples", samples);
 `else

@@ -130,6 +130,19 @@ module trim_sar_tb;
         if (out_of_reset)
             check(^{CAL, CAL_DONE, TS, TM, TRIM_DO} !== 1'bx, "unknown output");
 
+    // Memory read. The memory registers CAL_DONE at the edge that starts a read cycle and fires
+    // 2.6 ns later only if it was high. Outside a search the codes must not move at that edge,
+    // because the trim arrays would still be decoding them at SAE.
+    always @(posedge CLK) begin : memory_read
+        logic        done;
+        logic [39:0] codes_at_edge;
+        done = CAL_DONE;
+        codes_at_edge = stream_of(TS, TM);
+        #(SAE_AT);
+        if (out_of_reset && RST_N === 1'b1 && done && !CAL)
+            check(stream_of(TS, TM) === codes_at_edge, "a read allowed by CAL_DONE saw the codes move at its edge");
+    end
+
     // Transfer tables of the column at tt, ss and ff, written by the model. Each holds the
     // codes -15 to 15 in order with trim_mv and cal_mv, and trim_mv(0) = 0.
     string corners[3] = '{"tt", "ss", "ff"};
@@ -593,24 +606,34 @@ module trim_sar_tb;
             reversed[k] = bits[39 - k];
     endfunction
 
-    // count shifts from 1 ns after an edge, bit k of bits (or TRIM_DO, to recirculate) entering
-    // at the k-th. TRIM_DO must show the next bit of the stream before each shift, and TS and TM
-    // the shifted stream after it, with CAL and CAL_DONE low.
+    // count shifts from 1 ns after edge e. TRIM_SHIFT is registered high at edges e + 1 to
+    // e + count and bit k of the stream with it, which enters at the move of edge e + k + 2.
+    // CAL_DONE must be low from edge e + 1. TRIM_DO must show the next bit of the stream before
+    // each move, and TS and TM the shifted stream after it, with CAL and CAL_DONE low. To
+    // recirculate, the bits that leave are sent in again, taken from present.
     task automatic shift(input int count, input logic [39:0] present, input logic [79:0] bits, input bit recirculate,
                          input string what, output logic [39:0] after);
+        logic [79:0] stream = recirculate ? {present, present} : bits;
+
         after = present;
+        TRIM_SHIFT = 1'b1;
+        TRIM_DI = stream[0];
+        wait_edges(1);
+        check(CAL_DONE === 1'b0, $sformatf("%s: CAL_DONE %b after the edge that registers the shift", what, CAL_DONE));
         for (int k = 0; k < count; k++) begin
             check(TRIM_DO === after[0], $sformatf("%s: TRIM_DO %b before shift %0d, not %b", what, TRIM_DO, k, after[0]));
-            TRIM_SHIFT = 1'b1;
-            TRIM_DI = recirculate ? TRIM_DO : bits[k];
-            after = {TRIM_DI, after[39:1]};
+            if (k + 1 < count) begin
+                TRIM_DI = stream[k + 1];
+            end else begin
+                TRIM_SHIFT = 1'b0;
+                TRIM_DI = 1'b1;
+            end
+            after = {stream[k], after[39:1]};
             wait_edges(1);
             check(CAL === 1'b0 && CAL_DONE === 1'b0, $sformatf("%s: CAL %b and CAL_DONE %b after shift %0d", what, CAL, CAL_DONE, k));
             check(stream_of(TS, TM) === after, $sformatf("%s: TS and TM after shift %0d are %h, not %h", what, k,
                                                          stream_of(TS, TM), after));
         end
-        TRIM_SHIFT = 1'b0;
-        TRIM_DI = 1'b1;
     endtask
 
     task automatic load(input logic [39:0] bits, input string what);
@@ -701,30 +724,39 @@ module trim_sar_tb;
         check(CAL_DONE && stream_of(TS, TM) === stream_of_codes(SET_C), "TRIM_DI moved the codes with TRIM_SHIFT low");
     endtask
 
-    // A load whose first shift is at edge S + offset, S being the edge where the search starts.
-    // Up to the write edge the shift abandons the search and the loaded codes stand. One edge
-    // later the search has written its codes and the load replaces them.
+    // A load whose first move is at edge S + offset, S being the edge where the search starts, so
+    // TRIM_SHIFT is registered at S + offset - 1. Up to the write edge W the shift abandons the
+    // search and the loaded codes stand. With TRIM_SHIFT registered at W the codes are written,
+    // CAL_DONE stays low and the load moves them. One edge later CAL_DONE rises at W first.
     task automatic test_shift_during_search(input int offset);
         logic [39:0] after, present;
         logic [39:0] bits = stream_of_codes(code_set'(offset % 2 ? SET_B : SET_C));
         int          rises = cal_rises;
         int          dones = done_rises;
-        int          start_edge = edge_of($realtime) + 2;
+        int          base = edge_of($realtime);
+        int          start_edge = base + 3;
         string       what = $sformatf("load from %0d edges after the search start", offset);
 
         set_codes(1'b0, 0.3, 3.0);
         present = offset > DONE_CYCLES ? stream_of_codes(SEARCHED) : stream_of(TS, TM);
-        CAL_START = 1'b1;
-        wait_edges(1);
-        CAL_START = 1'b0;
-        wait_until(start_edge + offset - 1);
-        shift(40, present, {40'b0, bits}, 1'b0, what, after);
+        fork
+            begin
+                wait_until(base + 1);
+                CAL_START = 1'b1;
+                wait_edges(1);
+                CAL_START = 1'b0;
+            end
+            begin
+                wait_until(start_edge + offset - 2);
+                shift(40, present, {40'b0, bits}, 1'b0, what, after);
+            end
+        join
         if (offset >= 1 && offset <= SEARCH_CYCLES)
             check(edge_of(cal_fall_time) == start_edge + offset,
                   $sformatf("%s: CAL fell at edge %0d, not %0d", what, edge_of(cal_fall_time), start_edge + offset));
         wait_edges(DONE_CYCLES + 4);
         check(cal_rises == rises + (offset >= 1 ? 1 : 0), $sformatf("%s: %0d searches", what, cal_rises - rises));
-        check(done_rises == dones + (offset > DONE_CYCLES ? 2 : 1),
+        check(done_rises == dones + (offset > DONE_CYCLES + 1 ? 2 : 1),
               $sformatf("%s: CAL_DONE rose %0d times", what, done_rises - dones));
         check(CAL_DONE && !CAL && stream_of(TS, TM) === bits, $sformatf("%s: loaded codes not kept", what));
     endtask
@@ -749,11 +781,15 @@ module trim_sar_tb;
         check(cal_rises == rises, "a request made before a load in power-down was served");
         check(CAL_DONE && stream_of(TS, TM) === stream_of_codes(SET_C), "load in power-down not kept through the wake");
 
-        shift(39, stream_of(TS, TM), 80'b0, 1'b1, "shift before a late request", after);
-        CAL_START = 1'b1;
-        shift(1, after, 80'b0, 1'b1, "shift with CAL_START", after);
-        wait_edges(1);
-        CAL_START = 1'b0;
+        fork
+            shift(40, stream_of(TS, TM), 80'b0, 1'b1, "shift with CAL_START at its last move", after);
+            begin
+                wait_edges(40);
+                CAL_START = 1'b1;
+                wait_edges(1);
+                CAL_START = 1'b0;
+            end
+        join
         wait_edges(DONE_CYCLES + 4);
         check(cal_rises == rises, "CAL_START registered at the last shift edge was served");
         check(CAL_DONE && stream_of(TS, TM) === stream_of_codes(SET_C), "codes moved after CAL_START at a shift edge");
@@ -774,8 +810,10 @@ module trim_sar_tb;
         logic [39:0] after;
 
         load(stream_of_codes(SET_B), "load before a reset");
-        shift(7, stream_of(TS, TM), {40'b0, stream_of_codes(SET_C)}, 1'b0, "shift cut by a reset", after);
         TRIM_SHIFT = 1'b1;
+        TRIM_DI = 1'b1;
+        wait_edges(8);
+        check(!CAL_DONE && stream_of(TS, TM) !== stream_of_codes(SET_B), "shift cut by a reset: the codes did not move");
         #1.3;
         RST_N = 1'b0;
         #0.1;
@@ -791,7 +829,108 @@ module trim_sar_tb;
         calibrate(1'b1, "search after a reset during a shift");
     endtask
 
-    bit tables_read = 1'b1;
+    // A read whose CAL_DONE is registered at the edge that takes the first TRIM_SHIFT sees the
+    // codes of before the shift, and one registered at the first move sees CAL_DONE low.
+    task automatic test_read_at_first_shift();
+        int          rails[8] = '{15, -15, 8, -8, 7, 1, -9, 14};
+        logic [7:0]  sign;
+        logic [31:0] magnitude;
+        logic [39:0] held, after;
+        bit          done_at_register, done_at_move;
+
+        for (int c = 0; c < 8; c++) begin
+            sign[c] = rails[c] < 0;
+            magnitude[4*c +: 4] = rails[c] < 0 ? -rails[c] : rails[c];
+        end
+        held = stream_of(sign, magnitude);
+        load(held, "codes before a read at the first shift");
+        TRIM_SHIFT = 1'b1;
+        TRIM_DI = held[0];
+        @(posedge CLK);
+        done_at_register = CAL_DONE;
+        #(SAE_AT);
+        check(stream_of(TS, TM) === held, "read at the edge that registers TRIM_SHIFT: the codes moved before SAE");
+        TRIM_SHIFT = 1'b0;
+        @(posedge CLK);
+        done_at_move = CAL_DONE;
+        #(SAE_AT);
+        check(done_at_register && !done_at_move,
+              $sformatf("read at the first shift: CAL_DONE %b at the registering edge and %b at the first move",
+                        done_at_register, done_at_move));
+        check(stream_of(TS, TM) === {held[0], held[39:1]}, "read at the first shift: the codes did not move at the first move");
+        wait_edges(2);
+        check(!CAL_DONE, "one shift raised CAL_DONE");
+
+        // The other 39 bits make up the set again
+        shift(39, {held[0], held[39:1]}, {41'b0, held[39:1]}, 1'b0, "rest of the set after one shift", after);
+        wait_edges(1);
+        check(CAL_DONE && stream_of(TS, TM) === held, "one shift and 39 more did not restore the codes");
+    endtask
+
+    // A 40-bit load whose TRIM_SHIFT is first registered at edge r + first, where RST_N rises
+    // 1 ns after edge r. The registers leave reset after edge r + 2, so a load from r + 1 or
+    // r + 2 loses its first bits and CAL_DONE stays low. From r + 3 on it loads exactly.
+    task automatic test_shift_after_reset(input int first);
+        logic [39:0] bits = stream_of_codes(SET_A);
+        logic [39:0] expected = first >= 3 ? bits : bits >> (3 - first) << (3 - first);
+        int          r, dones;
+        string       what = $sformatf("load registered from r + %0d after reset", first);
+
+        RST_N = 1'b0;
+        wait_edges(2);
+        r = edge_of($realtime);
+        RST_N = 1'b1;
+        dones = done_rises;
+        wait_edges(first - 1);
+        TRIM_SHIFT = 1'b1;
+        for (int k = 0; k < 40; k++) begin
+            TRIM_DI = bits[k];
+            wait_edges(1);
+        end
+        TRIM_SHIFT = 1'b0;
+        TRIM_DI = 1'b0;
+        wait_edges(6);
+        check(stream_of(TS, TM) === expected, $sformatf("%s: codes %h, not %h", what, stream_of(TS, TM), expected));
+        if (first >= 3)
+            check(CAL_DONE && done_rises == dones + 1 && done_rise_edges[$] == r + first + 41,
+                  $sformatf("%s: CAL_DONE did not rise at edge r + %0d", what, first + 41));
+        else
+            check(!CAL_DONE && done_rises == dones, $sformatf("%s: CAL_DONE rose over a short load", what));
+        wake();
+    endtask
+
+    // TRIM_SHIFT held for count edges and dropped drop ns after the last of them. The codes
+    // must hold exactly count moves of the stream, and CAL_DONE must rise only for whole codes.
+    task automatic test_shift_drop(input int count, input real drop);
+        logic [79:0] bits = {stream_of_codes(SET_B), stream_of_codes(SET_A)};
+        logic [39:0] expected;
+        string       what = $sformatf("TRIM_SHIFT dropped %0.2f ns after edge %0d", drop, count);
+
+        load(stream_of_codes(SET_C), "set C before a dropped TRIM_SHIFT");
+        expected = stream_of(TS, TM);
+        TRIM_SHIFT = 1'b1;
+        TRIM_DI = bits[0];
+        for (int k = 0; k < count; k++) begin
+            @(posedge CLK);
+            expected = {bits[k], expected[39:1]};
+            #(drop);
+            TRIM_DI = bits[k + 1];
+        end
+        TRIM_SHIFT = 1'b0;
+        wait_edges(3);
+        check(stream_of(TS, TM) === expected, $sformatf("%s: codes %h, not %h", what, stream_of(TS, TM), expected));
+        check(CAL_DONE === (count % 40 == 0), $sformatf("%s: CAL_DONE %b", what, CAL_DONE));
+
+        // Whole codes again for the next case
+        if (count % 40 != 0) begin
+            shift(40 - count % 40, expected, 80'b0, 1'b1, $sformatf("%s, rest of the set", what), expected);
+            wait_edges(1);
+            check(CAL_DONE, $sformatf("%s: no CAL_DONE once the set is whole", what));
+        end
+    endtask
+
+    bit  tables_read = 1'b1;
+    real drop_times[3] = '{0.01, 2.5, 4.99};
 
     initial begin
 
@@ -837,10 +976,16 @@ module trim_sar_tb;
 
         test_chain_read_and_load();
         test_chain_parts();
-        for (int offset = -1; offset <= DONE_CYCLES + 1; offset++)
+        for (int offset = -1; offset <= DONE_CYCLES + 2; offset++)
             test_shift_during_search(offset);
         test_requests_around_shift();
         test_reset_during_shift();
+        test_read_at_first_shift();
+        for (int first = 1; first <= 4; first++)
+            test_shift_after_reset(first);
+        for (int count = 39; count <= 41; count++)
+            foreach (drop_times[i])
+                test_shift_drop(count, drop_times[i]);
 
         $display("trim_sar_tb with VOTES %0d and IGNORED_FIRES %0d", VOTES, IGNORED_FIRES);
         $display("failures = %0d", failures);
