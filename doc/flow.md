@@ -4,8 +4,8 @@
 
 ```
 route_violations = 0
-slack_slow_ns = 0.0874
-slack_fast_ns = 0.0613
+slack_slow_ns = 0.1080
+slack_fast_ns = 0.0705
 ```
 
 The slack at a corner is the worst of setup (with recovery) and hold (with removal), with the derates of the SDC (0.95 early and 1.05 late on cells and nets) and the parasitics that OpenRCX extracted from the routed database. The violation count is the number of markers that `check_drc` leaves in the final database, and it must agree with the report that `check_drc` writes. A missing log or figure, a tool error or a disagreement stops the script with a message and no figures (`flow/figures.py`, tested by `tests/test_flow.py`).
@@ -48,14 +48,14 @@ The SDC (`flow/trim_sar.sdc`) sets a 200 MHz clock on CLK with 0.2 ns of setup a
 |---|---|---|---|---|
 | DOUT[7:0] | 2.6 | 3.8 | `lpflow_inputiso0p_1`, standing in for the column's DOUT driver | DOUT holds the last decision until SAE rises 2.6 ns after CLK, and is valid 1.2 ns later. Near its trip during calibration it can come later, which the logic's second ignored fire absorbs (Trim logic, Sampling DOUT). |
 | CAL_START | 0.1 | 2.0 | `buf_4` | Synchronous request from the memory's control logic. |
-| TRIM_SHIFT, TRIM_DI | 0.1 | 2.0 | `buf_4` | Serial access to the codes, synchronous to CLK like CAL_START (Trim logic, Serial access to the codes). |
+| TRIM_SHIFT, TRIM_DI | 0.1 | 2.0 | `buf_4` | Serial access to the codes, synchronous to CLK and registered like CAL_START (Trim logic, Serial access to the codes). |
 | RST_N, PD | | 2.5 (path) | `buf_4` | Asynchronous. A max delay of half a period with no hold or removal check. |
 | CAL, TS, TM | 0 | 5.0 − 2.6 + decode, over two periods | 50, 30, 20 fF | The trim array must have decoded the code before the SAE that reads it. |
 | CAL_DONE, TRIM_DO | 0 | 2.0 | 10 fF | Leave the macro. |
 
 RST_N and PD each reach only their own two-flop synchroniser. The reset synchroniser clears every other register asynchronously and releases them at a clock edge, so the release is timed by recovery and removal checks like any register path.
 
-Apart from the asynchronous inputs, the only timing exception is on CAL, TS and TM, a multicycle path of two periods for setup with the hold check kept on the launching edge. It holds because the logic never counts the fire of the period in which a trial code changes, and the memory reads no column before it has registered CAL_DONE, which rises with the written codes and stays low while the chain shifts (Trim logic, Timing of a calibration). A code launched at an edge is therefore first read by the SAE 7.6 ns later, and the port must deliver it 7.6 ns minus the decode time after that edge. DOUT and CAL_START are single-cycle paths, each into one register with no logic in front. TRIM_SHIFT and TRIM_DI are single-cycle paths too, through the shift path of the code registers.
+Apart from the asynchronous inputs, the only timing exception is on CAL, TS and TM, a multicycle path of two periods for setup with the hold check kept on the launching edge. It holds because the logic never counts the fire of the period in which a trial code changes, and the memory reads no column before it has registered CAL_DONE, which rises with the written codes and stays low while the chain shifts (Trim logic, Timing of a calibration). A code launched at an edge is therefore first read by the SAE 7.6 ns later, and the port must deliver it 7.6 ns minus the decode time after that edge. DOUT, CAL_START, TRIM_SHIFT and TRIM_DI are single-cycle paths, each into its own register with no logic in front. TRIM_SHIFT also reaches the CAL_DONE register through one gate.
 
 The loads are the gate area of the trim array's inputs in `design/trim_array.spice` (about 15 fF on TS and 2 fF on each TM bit and on CAL per column) plus about 100 µm of wire.
 
@@ -73,35 +73,61 @@ The SDC takes 1.55 ns when the slow corner is timed and 0.55 ns at the fast one 
 
 ## Results
 
-The figures at the top come from one `bash flow/run.sh` on this machine, on the logic with its serial chain. All three rows are met.
+The figures at the top come from one `bash flow/run.sh` on this machine, on the logic with TRIM_SHIFT and TRIM_DI registered at the input. All three rows are met.
 
 | Figure | Value |
 |---|---|
 | route_violations | 0 |
-| slack_slow_ns | 0.0874 |
-| slack_fast_ns | 0.0613 |
-| run time (`/usr/bin/time -v bash flow/run.sh`, 2 cores) | 2 min 35 s wall and 199 s of user CPU, of which global routing 35 s and detailed routing 1 min 10 s (wall) |
-| standard cells | 758 without tap and fill cells, including 125 flip-flops (676 cells and 6651 µm² after synthesis) |
-| cell area | 8280 µm² with 216 tap cells, 52 % of the core |
-| die | 131.0 µm × 131.0 µm |
+| slack_slow_ns | 0.1080 |
+| slack_fast_ns | 0.0705 |
+| standard cells | 851 without tap and fill cells, including 127 flip-flops (785 cells and 7000 µm² after synthesis) |
+| cell area | 8507 µm² with 225 tap cells, 50 % of the core |
+| die | 134.3 µm × 134.3 µm |
+
+The run time was not measured for this run. The run before the input registers took 2 min 35 s of wall time and 199 s of user CPU on 2 cores (`/usr/bin/time -v`), of which global routing 35 s and detailed routing 1 min 10 s.
 
 Worst slack of each path group in the same database, from an OpenSTA session on it with the flow's SDC at each corner:
 
 | Paths | Slow setup (ns) | Slow hold (ns) | Fast setup (ns) | Fast hold (ns) |
 |---|---|---|---|---|
-| registers to CAL, TS, TM | 1.208 | 1.476 | 5.469 | 0.429 |
-| DOUT to dout_sample | 0.143 | 2.875 | 0.765 | 2.652 |
-| CAL_START to cal_start_sample | 1.958 | 0.361 | 2.570 | 0.147 |
-| TRIM_SHIFT, TRIM_DI to the registers | 0.093 | 0.815 | 1.957 | 0.251 |
-| register to register | 0.509 | 0.622 | 3.544 | 0.156 |
-| reset release (recovery, removal) | 2.476 | 0.087 | 2.472 | 0.061 |
-| registers to CAL_DONE | 1.480 | 1.121 | 2.388 | 0.311 |
-| register to TRIM_DO | 1.451 | 1.165 | 2.376 | 0.324 |
-| RST_N, PD (max delay) | 1.874 | | 2.335 | |
+| registers to CAL, TS, TM | 1.690 | 1.488 | 5.581 | 0.431 |
+| DOUT to dout_sample | 0.132 | 2.872 | 0.759 | 2.652 |
+| CAL_START to cal_start_sample | 1.953 | 0.370 | 2.567 | 0.151 |
+| TRIM_SHIFT, TRIM_DI to their registers and CAL_DONE | 1.635 | 0.373 | 2.460 | 0.152 |
+| register to register | 0.323 | 0.624 | 3.589 | 0.160 |
+| reset release (recovery, removal) | 2.468 | 0.108 | 2.470 | 0.070 |
+| registers to CAL_DONE | 1.486 | 1.116 | 2.390 | 0.309 |
+| register to TRIM_DO | 1.389 | 1.203 | 2.362 | 0.340 |
+| RST_N, PD (max delay) | 1.875 | | 2.334 | |
 
-Both corners are set by the removal check of the reset release. The tightest setup path at the slow corner is TRIM_SHIFT to the code registers, through its input buffer, a fan-out buffer and three gates of the shift and hold selection, 2.22 ns in all. Next comes DOUT, whose 1.2 ns window holds the flow's input buffer (a `clkdlybuf4s15_1`, 0.383 ns) and the register's setup (0.348 ns). The DOUT registers see 0.945 ns of clock latency there, so they take DOUT 0.214 ns after the CLK edge at the macro's pin. The co-simulation's bridges keep the figures of the routed logic before the serial chain (0.915 ns of latency, so 0.183 ns after the edge), which take DOUT 31 ps earlier than the present registers do, on the safe side (Trim logic, Use in ngspice).
+Both corners are set by the removal check of the reset release. The tightest setup path at the slow corner is DOUT, whose 1.2 ns window holds the flow's input buffer (a `clkdlybuf4s15_1`, 0.390 ns after 0.027 ns of port wire) and the register's setup (0.349 ns). The DOUT registers see 0.966 ns of clock latency there, so they take DOUT 0.200 ns after the CLK edge at the macro's pin. The co-simulation's bridges keep the figures of the routed logic before the serial chain (0.915 ns of latency, so 0.183 ns after the edge), which take DOUT 17 ps earlier than the present registers do, on the safe side (Trim logic, Use in ngspice).
 
-The logic with one ignored fire per trial gave slack_slow_ns = 0.1228 and slack_fast_ns = 0.0898 in the same flow. With the second ignored fire the register paths lost 0.32 ns of setup slack at the slow corner (0.968 to 0.644 ns) and the DOUT paths gained 19 ps, so the reset release now sets both corners.
+Before TRIM_SHIFT was registered, its path to the code registers, through a fan-out buffer and three gates of the shift and hold selection, was the tightest setup path of the block at the slow corner (0.093 ns of slack, with slack_slow_ns = 0.0874 and slack_fast_ns = 0.0613 in that run). It now ends at shift_sample, or at CAL_DONE through one `nor3_1`, with 1.635 ns.
+
+### Serial ports at the CLK pin
+
+`flow/pin_timing.tcl` times the serial chain's ports from the ideal edge at the CLK pin, so that a controller outside the block can use them. It reads the routed database and the SDC like the flow's own report, then sets an input delay of 0 on TRIM_SHIFT, TRIM_DI and CAL_START and an output delay of 0 on TRIM_DO and CAL_DONE, against `clk` with no reference pin. The setup time at the pin is then the period less the setup slack, the hold time the negative of the hold slack, and the data arrival time of an output the time after the edge at the pin. Its hold checks from the inputs show as violated in the log, which is expected with an input delay of 0. The figures below include the SDC's clock uncertainty and 5 % derates.
+
+```
+FLOW_RESULTS=build/flow/results/sky130hd/trim_sar/base TRIM_SAR_SDC=flow/trim_sar.sdc \
+TRIM_SAR_CORNER=slow FLOW_LIBERTY=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib \
+openroad -no_init -no_splash -exit flow/pin_timing.tcl
+```
+
+| Port | Setup, slow (ns) | Hold, slow (ns) | Setup, fast (ns) | Hold, fast (ns) |
+|---|---|---|---|---|
+| TRIM_SHIFT | 0.297 | 0.626 | 0.173 | 0.261 |
+| TRIM_DI | −0.011 | 0.693 | 0.068 | 0.280 |
+| CAL_START | −0.021 | 0.696 | 0.066 | 0.281 |
+
+| Output, after the CLK edge at the pin | Slow (ns) | Fast (ns) |
+|---|---|---|
+| TRIM_DO settled | 2.479 | 0.806 |
+| TRIM_DO first change | 2.219 | 0.723 |
+| CAL_DONE settled | 2.382 | 0.778 |
+| CAL_DONE first change | 2.132 | 0.692 |
+
+The setup of TRIM_SHIFT comes from its `nor3_1` in front of the CAL_DONE register. The slow corner's hold times are the longer ones, because its clock tree is slower (0.96 ns to the registers).
 
 ## Slow-corner miss of the one-decision-a-period logic
 

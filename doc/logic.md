@@ -11,13 +11,13 @@
 | CAL_START | in | 1 | calibration request, synchronous to CLK, taken on its rising edge |
 | PD | in | 1 | power-down of the columns (high is off), asynchronous to CLK |
 | DOUT[7:0] | in | 8 | column outputs, held low by each column's DOUT driver while PD is high |
-| TRIM_SHIFT | in | 1 | shifts the code chain by one bit at each rising CLK edge where it is high, synchronous to CLK |
-| TRIM_DI | in | 1 | serial input of the chain, taken at each shift edge, synchronous to CLK |
+| TRIM_SHIFT | in | 1 | registered at every rising CLK edge, and once registered high it moves the code chain by one bit at the next edge, synchronous to CLK |
+| TRIM_DI | in | 1 | serial input of the chain, registered with TRIM_SHIFT and entering the chain at the next edge, synchronous to CLK |
 | CAL | out | 1 | high during a search, adds the half unit in each trim array |
-| CAL_DONE | out | 1 | high once a search has been written to the code registers or a whole set of codes has been shifted in |
+| CAL_DONE | out | 1 | high once a search has been written to the code registers or a whole set of codes has been shifted in, low from the edge that registers TRIM_SHIFT high |
 | TS[7:0] | out | 8 | sign of each column's code |
 | TM[31:0] | out | 32 | magnitude of each column's code, column c on TM[4c+3:4c] |
-| TRIM_DO | out | 1 | serial output of the chain, the bit that leaves at the next shift edge |
+| TRIM_DO | out | 1 | serial output of the chain, the bit that leaves at the next move |
 
 The code of column c is v = (−1)^TS[c] · TM[4c+3:4c], from −15 to +15. During a search TS and TM show the trial code, otherwise the stored code. After reset every output is 0.
 
@@ -43,10 +43,11 @@ The code of column c is v = (−1)^TS[c] · TM[4c+3:4c], from −15 to +15. Duri
 | cal_start_sample, cal_start_last | 2 | 0 | CAL_START register and edge detector |
 | request | 1 | 0 | pending request |
 | settling, settle_count | 2 | 0 | wait between the last decision and the write |
-| shifting | 1 | 0 | TRIM_SHIFT at the last edge |
+| shift_sample, shift_in | 2 | 0 | TRIM_SHIFT and TRIM_DI, registered at every edge |
+| shifting | 1 | 0 | shift_sample at the last edge |
 | shift_count | 6 | 0 | shifts since the last write or reset, modulo 40 |
 
-DOUT and CAL_START go straight into their registers with no logic in front, so the short input windows of the read cycle hold only an input buffer and a flip-flop setup. TRIM_SHIFT is not registered first. It selects the shift path of the 40 code registers and reaches the search control directly, which fits in its input budget (see Serial access to the codes).
+DOUT, CAL_START, TRIM_SHIFT and TRIM_DI go straight into their registers with no logic in front, so the short input windows of the read cycle hold only an input buffer and a flip-flop setup. TRIM_SHIFT also reaches the CAL_DONE register through one gate, so that CAL_DONE falls at the edge that registers a shift (see Serial access to the codes). The code registers, the shift count and the search control see only shift_sample, so a TRIM_SHIFT that misses an edge moves the whole shift by one edge and never splits it between registers.
 
 ## Search
 
@@ -96,7 +97,7 @@ Trials are numbered i = 0 to 4. With PD low long enough, CAL_DONE rises 5·D + 2
 
 As an example at VOTES = 1, take a request registered at the edge at 100 ns. CAL rises with v = 0 at 105 ns. The fires at 107.6 and 112.6 ns are ignored, the one at 117.6 ns is registered at 120 ns and judged at 125 ns, where the second trial is applied. The fifth decision is taken at 205 ns and the codes are written at 215 ns.
 
-The written codes reach the trim arrays at the edge where CAL_DONE rises. The memory must not read the columns before it has registered CAL_DONE, which leaves the stored codes the same two periods as a trial before their first read. CAL_DONE falls when the next search starts or the chain shifts (Serial access to the codes), and stays high through power-down.
+The written codes reach the trim arrays at the edge where CAL_DONE rises. The memory must not read the columns before it has registered CAL_DONE, which leaves the stored codes the same two periods as a trial before their first read. CAL_DONE falls when the next search starts or TRIM_SHIFT is registered high (Serial access to the codes), and stays high through power-down.
 
 ## Sampling DOUT
 
@@ -111,13 +112,15 @@ During a search every latch decides within a step of its trip, where it is slowe
 
 These are schematic figures from one run of `make small-input`. Calibration runs at 25 °C, where ss gives 1.51 ns. The logic may also calibrate at another temperature, as the macro bench does at its corner's own, and the worst of the three ss conditions is 1.53 ns at 105 °C.
 
-The registers take DOUT later than the clock edge. At the slow corner the routed flow of the logic before its serial chain gave the DOUT registers 0.915 ns of clock latency, 0.383 ns from the DOUT pin to the register's D (the flow's input buffer) and 0.349 ns of setup (DOUT[7], the worst of the eight, with the SDC's derates), so a register takes DOUT up to 0.183 ns after the CLK edge at the pin. The flow with the chain gives 0.945, 0.383 and 0.348 ns, so 0.214 ns. Counted from SAE at the pin, the earlier figure is 2.58 ns, which covers the slowest small-input delay above with about 1 ns to spare. The flow's SDC counts DOUT from the mean clock arrival at the registers instead, as if SAE came 2.6 ns after the clock reaches them, and in that frame it signs off DOUT only to 1.34 ns after SAE (3.8 ns of input delay and 0.143 ns of slack), less than the small-input delay at ss. We do not rely on either frame. With a second ignored fire, a DOUT that misses its edge leaves the register holding the answer of the fire before, which saw the same settled code, so the decision is still right. A counted answer may then come a whole period late, 6.34 ns after SAE in the SDC's frame, while a latch that has not decided when SAE falls, 2.2 ns after it rose, keeps its old DOUT anyway.
+The registers take DOUT later than the clock edge. At the slow corner the routed flow of the logic before its serial chain gave the DOUT registers 0.915 ns of clock latency, 0.383 ns from the DOUT pin to the register's D (the flow's input buffer) and 0.349 ns of setup (DOUT[7], the worst of the eight, with the SDC's derates), so a register takes DOUT up to 0.183 ns after the CLK edge at the pin. The flow with the registered serial chain gives 0.966 ns of latency, 0.417 ns from the pin to D and 0.349 ns of setup (DOUT[5]), so 0.200 ns. Counted from SAE at the pin, the earlier figure is 2.58 ns, which covers the slowest small-input delay above with about 1 ns to spare. The flow's SDC counts DOUT from the mean clock arrival at the registers instead, as if SAE came 2.6 ns after the clock reaches them, and in that frame it signs off DOUT only to 1.33 ns after SAE (3.8 ns of input delay and 0.132 ns of slack in the present flow), less than the small-input delay at ss. We do not rely on either frame. With a second ignored fire, a DOUT that misses its edge leaves the register holding the answer of the fire before, which saw the same settled code, so the decision is still right. A counted answer may then come a whole period late, 6.33 ns after SAE in the SDC's frame, while a latch that has not decided when SAE falls, 2.2 ns after it rose, keeps its old DOUT anyway.
 
 A DOUT that resolves after its capture edge is a case of the logic testbench (below). With IGNORED_FIRES = 1 and DOUT 2.45 ns after SAE, which is just after the edge, the testbench reports 280 failures at VOTES = 1, all in that case, and none at VOTES = 3, where the two settled fires of each decision outvote the ignored one (stand-in tables, see Verification). With the default of 2 it reports none at either.
 
 ## Serial access to the codes
 
-The 40 code registers form one shift register, so that production can read the codes that a search found at 25 °C and load them again at boot. At every rising CLK edge where TRIM_SHIFT is high the chain moves by one bit. The bit on TRIM_DO leaves, and TRIM_DI enters at the other end. TRIM_SHIFT and TRIM_DI are synchronous to CLK like CAL_START, and TRIM_DO comes straight from the register at the output end. The controller takes TRIM_DO at the same edge that shifts, so at the k-th shift edge (counted from 0) it takes bit k.
+The 40 code registers form one shift register, so that production can read the codes that a search found at 25 °C and load them again at boot. TRIM_SHIFT and TRIM_DI are synchronous to CLK like CAL_START, and each goes into its own register (shift_sample and shift_in) at every edge. When TRIM_SHIFT has been registered high at edge e, the chain moves by one bit at edge e + 1. The bit on TRIM_DO leaves, and the TRIM_DI registered at e enters at the other end. We call e + 1 a shift edge. TRIM_DO comes straight from the register at the output end, so it shows the bit that leaves at the next shift edge.
+
+For a shift of n bits the controller holds TRIM_SHIFT high for the n edges f to f + n − 1, with bit k of its stream on TRIM_DI at edge f + k. The codes move at the edges f + 1 to f + n. Bit k of the chain leaves at edge f + k + 1, and the controller takes it from TRIM_DO at that edge, one edge after the edge that registered TRIM_DI bit k. A read therefore takes its last bit one edge after TRIM_SHIFT was last registered high.
 
 | Bit k | Register |
 |---|---|
@@ -127,44 +130,59 @@ The 40 code registers form one shift register, so that production can read the c
 | 5c + 3 | TM[4c + 1] |
 | 5c + 4 | TM[4c] |
 
-Column 0 leaves first, each code as its sign and then its magnitude from the MSB. Bits enter in the same order, so after 40 shifts the first bit put on TRIM_DI sits in TS[0]. A stream that was read out can therefore be shifted back in as it is, and 40 shifts with TRIM_DO fed back to TRIM_DI read the codes without losing them.
+Column 0 leaves first, each code as its sign and then its magnitude from the MSB. Bits enter in the same order, so after 40 shifts the first bit put on TRIM_DI sits in TS[0]. A stream that was read out can therefore be shifted back in as it is. Note that TRIM_DO fed straight back to TRIM_DI does not recirculate the codes. TRIM_DI is registered at the edge before the one where the bit on TRIM_DO leaves, so the first bit would enter twice and the last would be lost. A read that must keep the codes sends the stream that it took back in as a load.
 
-As an example, the co-simulation deck (Verification) calibrates to the codes 14, 2, 8, 15, −9, 5, 7 and −3, then holds TRIM_SHIFT high for the 40 edges from 545 ns to 740 ns while it loads −6, 11, −1, 0, 13, −14, 3 and −8.
+As an example, the co-simulation deck (Verification) calibrates to the codes 14, 2, 8, 15, −9, 5, 7 and −3, then holds TRIM_SHIFT high for the 40 edges from 540 ns to 735 ns while it loads −6, 11, −1, 0, 13, −14, 3 and −8. The codes move at the edges from 545 ns to 740 ns.
 
-| Edge (ns) | k | TRIM_DO taken | TRIM_DI taken | After the edge |
+| Edge (ns) | TRIM_DI registered | Shift k | TRIM_DO taken | After the edge |
 |---|---|---|---|---|
-| 545 | 0 | 0 (TS[0], column 0 at +14) | 1 | CAL_DONE falls |
-| 550 to 565 | 1 to 4 | 1, 1, 1, 0 (TM[3:0] = 1110) | 0, 1, 1, 0 | |
-| 570 | 5 | 0 (TS[1], column 1 at +2) | 0 | |
+| 540 | 1 (bit 0, TS[0] of −6) | | | CAL_DONE falls, codes unchanged |
+| 545 to 560 | 0, 1, 1, 0 (bits 1 to 4) | 0 to 3 | 0, 1, 1, 1 (TS[0] and TM[3:1], column 0 at +14) | |
+| 565 | 0 (bit 5, TS[1] of 11) | 4 | 0 (TM[0]) | |
 | ... | | | | |
-| 740 | 39 | 1 (TM[28], LSB of column 7 at −3) | 0 | TS and TM hold the loaded codes |
-| 745 | | 1 (TS[0], column 0 at −6) | | CAL_DONE rises |
+| 735 | 0 (bit 39, LSB of −8) | 38 | 1 (TM[29]) | last edge with TRIM_SHIFT registered high |
+| 740 | | 39 | 1 (TM[28], LSB of column 7 at −3) | TS and TM hold the loaded codes |
+| 745 | | | | CAL_DONE rises |
 
-CAL_DONE falls at the first shift edge and stays low while the chain shifts. It rises at the first edge where TRIM_SHIFT is low again, provided that the shifts since the last write or reset add up to whole sets of 40 bits (shift_count is 0). A load sent in bursts therefore gives CAL_DONE only after its last bit, and a shift of the wrong length leaves CAL_DONE low until more shifts complete it. During a shift, TS and TM show the partly shifted codes, which change at every shift edge, and the trim arrays follow them. The memory must not read the columns while CAL_DONE is low, as during a search. The memory registers CAL_DONE two edges after the last shift at the earliest, so the loaded codes stand for two periods before the first read, like the codes that a search writes.
+CAL_DONE falls at the edge that registers TRIM_SHIFT high, one edge before the codes first move, and stays low while the chain shifts. It rises at the edge after the last shift edge, provided that the shifts since the last write or reset add up to whole sets of 40 bits (shift_count is 0) and TRIM_SHIFT is not registered high again at that edge. A load sent in bursts therefore gives CAL_DONE only after its last bit, and a shift of the wrong length leaves CAL_DONE low until more shifts complete it. During a shift, TS and TM show the partly shifted codes, which change at every shift edge, and the trim arrays follow them.
+
+The memory registers CAL_DONE at the edge that starts each read and must not read the columns while it is low, as during a search. A read that registers CAL_DONE high at edge f, where TRIM_SHIFT is first registered, fires on the codes of before the shift, because they move only at f + 1. A read that starts at f + 1 or later sees CAL_DONE low. At the end, the memory registers CAL_DONE two edges after the last shift edge at the earliest, so the loaded codes stand for two periods before the first read, like the codes that a search writes.
 
 A shift takes priority over a search, so that a search never writes over codes being loaded.
 
-- A shift edge during a search abandons it. CAL falls at that edge and TS and TM return to the code registers, which shift.
-- A shift edge during the write wait, including the write edge itself, abandons the write. A shift that starts one edge after the write moves the codes just written.
+- A shift edge during a search abandons it. CAL falls at that edge, one edge after TRIM_SHIFT was registered, and TS and TM return to the code registers, which shift. A search can still start at the edge that registers TRIM_SHIFT and is then abandoned at the next one.
+- A shift edge during the write wait, including the write edge itself, abandons the write. When TRIM_SHIFT is registered at the write edge, the codes are written but CAL_DONE stays low, and the first shift, one edge later, moves the codes just written.
 - The first shift edge drops a request that is still pending (one made in power-down or during the wake count), and a CAL_START registered at a shift edge is ignored.
-- A CAL_START registered at the edge after the last shift is served as usual and starts a search at the next edge. That search writes over the loaded codes, like any search.
+- A CAL_START registered at the edge after the last shift edge is served as usual and starts a search at the next edge. That search writes over the loaded codes, like any search.
 
-The chain shifts whatever the state of PD, so codes can be loaded before the columns are powered up. TRIM_DI is ignored while TRIM_SHIFT is low. Reset clears the chain with the codes, so a reset in the middle of a shift leaves every code at 0, CAL_DONE low and the shift count at 0.
+The chain shifts whatever the state of PD, so codes can be loaded before the columns are powered up. TRIM_DI has no effect unless TRIM_SHIFT is registered high at the same edge. Reset clears the chain with the codes and both input registers, so a reset in the middle of a shift leaves every code at 0, CAL_DONE low and the shift count at 0. After reset a shift is taken only from the third edge after RST_N rises (Requests and reset).
 
-The flow times TRIM_SHIFT and TRIM_DI with the budget of CAL_START (settled 2.0 ns after the mean clock arrival at the registers and changing no sooner than 0.1 ns after it) and TRIM_DO with that of CAL_DONE (2.0 ns of output delay). TRIM_SHIFT selects the shift path of every code register and also stops the search, and at the slow corner its path to the code registers is the worst setup path of the block.
+The routed flow times TRIM_SHIFT and TRIM_DI in the frame of CAL_START and TRIM_DO in that of CAL_DONE (see Port constraints in Trim logic through the OpenROAD flow). At the CLK pin of the block, the same routed database gives the following windows. They include the SDC's clock uncertainty (0.2 ns for setup and 0.05 ns for hold) and its 5 % derates. A negative setup means that the input may still change just after the edge.
 
-| Path (routed, 5 % derate) | Setup slack, slow (ns) | Hold slack, slow (ns) | Setup slack, fast (ns) | Hold slack, fast (ns) |
+| Port | Setup, slow (ns) | Hold, slow (ns) | Setup, fast (ns) | Hold, fast (ns) |
 |---|---|---|---|---|
-| TRIM_SHIFT, TRIM_DI to the registers | +0.093 | +0.815 | +1.957 | +0.251 |
-| register to TRIM_DO | +1.451 | +1.165 | +2.376 | +0.324 |
+| TRIM_SHIFT | 0.297 | 0.626 | 0.173 | 0.261 |
+| TRIM_DI | −0.011 | 0.693 | 0.068 | 0.280 |
+| CAL_START, for comparison | −0.021 | 0.696 | 0.066 | 0.281 |
 
-TRIM_DO settles 2.39 ns after the CLK edge at the pin at the slow corner and changes no sooner than 0.70 ns after it at the fast corner. These figures come from one `bash flow/run.sh` and `report_checks` on its routed database for the chain's ports.
+The setup of TRIM_SHIFT is set by its gate in front of the CAL_DONE register. A controller on the same CLK must therefore hold TRIM_SHIFT and TRIM_DI from 0.30 ns before each edge at the pin until 0.70 ns after it.
+
+| Output, after the CLK edge at the pin | Slow (ns) | Fast (ns) |
+|---|---|---|
+| TRIM_DO settled | 2.479 | 0.806 |
+| TRIM_DO first change | 2.219 | 0.723 |
+| CAL_DONE settled | 2.382 | 0.778 |
+| CAL_DONE first change | 2.132 | 0.692 |
+
+These figures come from one `bash flow/run.sh` and `flow/pin_timing.tcl` on its routed database at each corner, which sets the chain's port delays from the ideal edge at the CLK pin and reads `report_checks`.
 
 ## Requests and reset
 
 CAL_START is synchronous to CLK and is registered before use, so a request registered at edge R can start a search at R + 1. A rising CAL_START that comes too early is deferred, not ignored. A request made while PD is high, or during the wake count, is held and served at the first edge where the wake count is complete. A request registered during a search or its write wait, or at a shift edge, is ignored, and a level held high gives one search. With the write at edge W = S + 5·D + 2, a request registered at W − 1 or earlier is ignored and the first search is written at W, and one registered at W or later starts a new search at the next edge.
 
-RST_N clears every register at once, through the asynchronous clear of the reset synchroniser, and is released to them by that synchroniser at the second rising edge after RST_N rises. The PD synchroniser resets high, so after reset we wait out the wake count as after a power-down. If RST_N rises between edges r and r + 1 with PD already low, the earliest start is edge r + 5 + WAKE_CYCLES (r + 13 with the default).
+RST_N clears every register at once, through the asynchronous clear of the reset synchroniser, and is released to them by that synchroniser. If RST_N rises between edges r and r + 1, reset_n rises at edge r + 2, so the other registers are still held at r + 2 and first take their inputs at edge r + 3. If RST_N rises within the recovery time of edge r + 1, everything moves one edge later. The PD synchroniser resets high, so after reset we wait out the wake count as after a power-down. With PD already low, the earliest start is edge r + 5 + WAKE_CYCLES (r + 13 with the default).
+
+The first edge that can register TRIM_SHIFT is therefore r + 3, or r + 4 when RST_N rises close to edge r + 1. A load whose TRIM_SHIFT comes earlier loses its first bits. The other bits still land one place short of their own, TS[0] keeps the 0 of reset, and CAL_DONE stays low because the shift count never comes to 40. The controller must hold TRIM_SHIFT low for the first three CLK edges after RST_N rises and present it from the fourth edge on (r + 4).
 
 ## Power-down rules
 
@@ -173,6 +191,17 @@ PD is asynchronous, so it passes through two flops that reset high. A search may
 A PD seen high during a search or during its write wait abandons it. CAL falls within three edges of PD rising, the code registers keep their previous values and CAL_DONE stays low. A new request is needed after the next wake.
 
 The last sample is registered at edge L = S + 5·D − 1, one edge before the last decision, and the write comes at L + 3 so that a DOUT forced to 0 by the columns' isolated drivers can never be stored. The synchroniser shows PD at edge n to the logic at edge n + 2, and a PD that rises right at L may be caught only at the next edge. Any PD that rises before edge L + 1 therefore abandons the search. A PD that rises later than that lets the write happen, because every sample was taken with the columns powered. PD must stay high for more than one CLK period to be seen.
+
+## Always-on inputs
+
+The logic and its code registers stay powered from VDD_AO while VDD is off. RST_N, CLK, CAL_START, PD, TRIM_SHIFT and TRIM_DI are VDD_AO-level inputs, and the integrator must keep them defined while VDD is off (PD high). RST_N must be held high, TRIM_SHIFT and CAL_START low, and CLK quiet. TRIM_DI is then ignored. If this is not met, the codes can be lost.
+
+- A RST_N that falls clears every code to 0 and CAL_DONE with it.
+- A TRIM_SHIFT registered high at a CLK edge, for example from a glitch while the driving supply ramps, shifts the chain. CAL_DONE falls and stays low until whole sets of 40 bits have been shifted, but the codes have moved.
+- A CAL_START that rises is held as a request and served once PD has been low for the wake count, and its search writes over the codes found at 25 °C.
+- An input left floating near mid-rail draws through-current from VDD_AO.
+
+The macro adds no isolation cells on these inputs, because the only signal that could enable a clamp is PD, and a clamp on PD would block the reset and the boot load that the design allows while the columns are powered down.
 
 ## Use in ngspice
 
@@ -195,7 +224,7 @@ xlogic clk rst_n cal_start pd dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
 | logic (`d_cosim`) | one input vector (CLK, RST_N, CAL_START, PD, DOUT[7:0], TRIM_SHIFT, TRIM_DI) and one output vector (CAL, CAL_DONE, TS[7:0], TM[31:0], TRIM_DO), each in the port order of `rtl/trim_sar_cosim.sv` and MSB first, 300 ps from the delayed CLK edge to the outputs, 1.27 ns after the edge at the pin |
 | outputs (`dac_bridge`, against VSS) | 0 and vdd_ao, vdd_ao/2 while unknown, 50 ps edges |
 
-The CLK delay is the slow-corner clock latency to the DOUT registers and the DOUT delay their input path and setup (Sampling DOUT), so the logic takes DOUT 0.183 ns after the CLK edge at the pin and misses a later one. These are the figures of the routed logic before its serial chain. The routed logic with the chain takes DOUT up to 0.214 ns after the edge, so the co-simulation is 31 ps on the safe side. The same figures are used at every corner.
+The CLK delay is the slow-corner clock latency to the DOUT registers and the DOUT delay their input path and setup (Sampling DOUT), so the logic takes DOUT 0.183 ns after the CLK edge at the pin and misses a later one. These are the figures of the routed logic before its serial chain. The present routed logic takes DOUT up to 0.200 ns after the edge, so the co-simulation is 17 ps on the safe side. The same figures are used at every corner.
 
 The benches that hold the logic keep TRIM_SHIFT and TRIM_DI low through a source and a 1 kΩ resistor, as they do the other controls, and load TRIM_DO with 5 fF.
 
@@ -260,35 +289,40 @@ Every code is checked against the code that a correct search over the column's o
 - CAL_START registered at every edge from D + 2 edges before the write to two edges after it, with the first search's codes checked at the write edge, and either no second search or one from the edge after the request, as Requests and reset says
 - DOUT valid 2.45 ns after SAE, just after the edge that should take it, and 4.4 ns after SAE, with every k from 0 to 15 and the rails on the linear law at 3 mV
 - reset in the middle of a search
-- the codes of a search shifted out while set B goes in, then set C loaded and read back by recirculation, in its own bit order and reversed, with TRIM_DO checked before every shift and TS and TM after it
+- at every edge, a memory that registers CAL_DONE and reads 2.6 ns later, which outside a search must never see the codes change at its edge
+- the codes of a search shifted out while set B goes in, then set C loaded and read back while the bits that leave are sent in again, in its own bit order and reversed, with CAL_DONE checked low after the edge that registers TRIM_SHIFT, TRIM_DO checked before every shift and TS and TM after it
 - a walking one and a walking zero loaded at each of the 40 bits, checked against the port that the bit order names
 - shifts of 17 and 23 bits, 39 and 1 bits, and 80 bits, with CAL_DONE low until the bits add up to whole codes, and TRIM_DI toggling with TRIM_SHIFT low
-- a 40-bit load whose first shift comes at every edge from the one that registers CAL_START to one edge after the write, with CAL falling at the first shift edge, no write, the loaded codes kept and no later search
+- a 40-bit load whose first shift edge comes at every edge from the one that registers CAL_START to two edges after the write, with CAL falling at the first shift edge, no write, the loaded codes kept and no later search, and with TRIM_SHIFT registered at the write edge the codes written, CAL_DONE kept low and the load moving them
 - a request made in power-down and then dropped by a load, CAL_START registered at the last shift edge (ignored) and at the next edge (a search from the edge after)
 - reset in the middle of a shift, with every output and TRIM_DO at 0, no shift while RST_N is low and a whole load needed afterwards
+- codes of ±15, ±8 and others loaded, then one shift, with CAL_DONE high at the edge that registers TRIM_SHIFT and the codes still unmoved at its SAE, CAL_DONE low at the first shift edge, and 39 more bits restoring the set
+- a 40-bit load whose TRIM_SHIFT is first registered at edge r + 1, r + 2, r + 3 and r + 4 after RST_N rises 1 ns after edge r, losing two and one bits with CAL_DONE low in the first two cases and loading exactly with CAL_DONE at the edge after the last shift in the other two
+- TRIM_SHIFT held for 39, 40 and 41 edges and dropped 0.01, 2.5 and 4.99 ns after the last, with the codes moved by exactly that many bits and CAL_DONE high only for 40
 
-The reset testbench (`tests/logic/trim_sar_reset_tb.sv`) holds every input at X during reset and counts output bits that are X or Z (TRIM_DO included), before the first clock edge, through a whole calibration, a 40-bit shift, a shift that cuts a search short, and a reset in the middle of a search and of a shift. On the RTL an unknown register can hide behind an if/else, which takes X as false. The gate netlist has no such branch, so the testbench also runs on `trim_sar` synthesised by Yosys onto the kit's hd cells (tt library) with the cells' functional Verilog models, where an unreset register shows up as unknown outputs.
+The reset testbench (`tests/logic/trim_sar_reset_tb.sv`) holds every input at X during reset and counts output bits that are X or Z (TRIM_DO included), before the first clock edge, through a whole calibration, a 40-bit shift, a shift that cuts a search short, a reset in the middle of a search and of a shift, and a shift with TRIM_SHIFT already high when RST_N rises. On the RTL an unknown register can hide behind an if/else, which takes X as false. The gate netlist has no such branch, so the testbench also runs on `trim_sar` synthesised by Yosys onto the kit's hd cells (tt library) with the cells' functional Verilog models, where an unreset register shows up as unknown outputs.
 
-The model's tables are not committed yet, so `make logic-test` and `signoff sim signoff/klovis_sense.toml logic` stop on the missing tables as they stand. The runs below pointed LOGIC_TRANSFER at stand-in tables of a linear law with a step of 3.09, 2.37 and 4.12 mV at code 0 for tt, ss and ff, falling 15 % towards the ends and 3 % larger on the positive side, and cal(v) about 0.48 of the step at code 0.
+The runs below used the committed transfer tables (`make logic-test` with its default LOGIC_TRANSFER), on the logic with registered TRIM_SHIFT and TRIM_DI.
 
 | Run | Figure |
 |---|---|
-| `make logic-test LOGIC_TRANSFER=...`, VOTES = 1, RTL around the column model | failures = 0 |
-| `make logic-test LOGIC_TRANSFER=...`, VOTES = 3, RTL around the column model | failures = 0 |
-| `make logic-test LOGIC_TRANSFER=...`, reset testbench on the RTL and on the gate netlist, 437 samples each | unknown_outputs = 0 and 0 |
-| `make logic-test` with the committed default paths | stops with "transfer table tests/cases/logic/trim_transfer_tt.txt is missing" and the same for ss and ff |
-| `signoff sim signoff/klovis_sense.toml logic --corner tt`, LOGIC_TRANSFER set in the environment | failures = 0, unknown_outputs = 0, logic_bench and logic_reset met |
-| the main testbench with a table that is missing, has 18 codes, a letter in a number, a fourth field, a 32nd line, a code left out, the title of another corner or trim_mv = 0.01 at code 0 | one failure each, exit status 1 with `+report` |
-| `tests/logic/trim_sar_cosim.sp` through `signoff sim` at tt, ss and ff, from a configuration that holds this deck and the three corners alone, image in ngspice with behavioural columns | eight codes right in both calibrations, CAL rising at 111.27 ns and high 20 cycles, CAL_DONE 22 cycles after CAL, output high 1.80, 1.62 and 1.98 V, all 40 bits right on TRIM_DO, the eight loaded codes right, CAL_DONE low during the shift and high after it |
+| `make logic-test`, VOTES = 1, RTL around the column model | failures = 0 |
+| `make logic-test`, VOTES = 3, RTL around the column model | failures = 0 |
+| `make logic-test`, reset testbench on the RTL and on the gate netlist, 569 samples each | unknown_outputs = 0 and 0 |
+| `signoff sim signoff/klovis_sense.toml logic --corner tt -j 1` | failures = 0, unknown_outputs = 0, logic_bench and logic_reset met |
+| the main testbench compiled against the logic before its input registers | 6783 failures at VOTES = 1, the first at the first shift of the read-out |
+| `tests/logic/trim_sar_cosim.sp` through `signoff sim` at tt, ss and ff, from a configuration that holds this deck and the three corners alone, image in ngspice with behavioural columns | eight codes right in both calibrations, CAL rising at 111.27 ns and high 20 cycles, CAL_DONE 22 cycles after CAL, output high 1.80, 1.62 and 1.98 V, all 40 bits right on TRIM_DO, the eight loaded codes right, CAL_DONE low 3 ns after the edge that registers TRIM_SHIFT and during the shift, and high after it |
+
+Earlier runs, on the logic before its input registers, pointed LOGIC_TRANSFER at stand-in tables of a linear law with a step of 3.09, 2.37 and 4.12 mV at code 0 for tt, ss and ff, falling 15 % towards the ends and 3 % larger on the positive side, and cal(v) about 0.48 of the step at code 0. The changes tried by hand below come from those runs. A table that is missing, has 18 codes, a letter in a number, a fourth field, a 32nd line, a code left out, the title of another corner or trim_mv = 0.01 at code 0 gave one failure each and exit status 1 with `+report`.
 
 Two deliberate faults are entries of the sign-off configuration, each a patch applied with `patch -p1` to a copy of the project.
 
 | Patch | Fault | Result on a patched copy |
 |---|---|---|
-| `tests/logic/truncating_search.patch` | stores the last low trial instead of the code above it | `make -s logic-report` with the stand-in tables: main testbench 2909 failures at VOTES = 1 and 3099 at VOTES = 3 |
-| `tests/logic/unreset_request.patch` | leaves `request` out of the reset | `make -s logic-report` with the stand-in tables: unknown_outputs = 0 on the RTL and 4984 on the gate netlist |
+| `tests/logic/truncating_search.patch` | stores the last low trial instead of the code above it | `make -s logic-report` with the committed tables: main testbench 2953 failures at VOTES = 1 and 3143 at VOTES = 3 |
+| `tests/logic/unreset_request.patch` | leaves `request` out of the reset | `make -s logic-report` with the committed tables: unknown_outputs = 0 on the RTL and 5222 on the gate netlist |
 
-Changes tried by hand in a copy, with the main testbench and the stand-in tables:
+Changes tried by hand in a copy of the logic before its input registers, with the main testbench of then and the stand-in tables:
 
 | Change | Failures at VOTES = 1 | at VOTES = 3 | Where |
 |---|---|---|---|
@@ -300,6 +334,8 @@ Changes tried by hand in a copy, with the main testbench and the stand-in tables
 | CAL_DONE rising after any shift, whatever its length | 3 | 3 | shifts of 17 and 39 bits |
 | magnitude leaving LSB first, in the chain view and the shift alike | 4739 | 5229 | every chain case |
 | column 7 leaving first, in the chain view and the shift alike | 5762 | 6422 | every chain case |
+
+On the present logic, TRIM_SHIFT left out of the CAL_DONE register, so that CAL_DONE falls only at the first shift edge, gave 227 failures at VOTES = 1 and at VOTES = 3 (a copy with the committed tables), every one in a chain case where a read allowed by CAL_DONE would see the codes move.
 
 Three other changes were caught by an earlier version of the same testbench on the logic with one ignored fire, and were not tried again: counting the ignored fire with one edge less per decision (2769 failures at VOTES = 1), writing the codes one edge earlier (301) and taking the CAL_START edge before its register (413).
 
