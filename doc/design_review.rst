@@ -353,15 +353,19 @@ note, who worked sequences through it edge by edge and confirmed the first two i
        edge still reads, and the read fires on codes that have already moved (column 0 from +15
        to -15).
      - moderate
-     - TRIM_SHIFT is registered first, so CAL_DONE falls one edge before the first code moves.
-     - logic testbench, read at the first shift edge
+     - TRIM_SHIFT is registered first, and CAL_DONE falls at the edge that registers it, one
+       edge before the first code moves. TRIM_DI is registered too, so a loop from TRIM_DO straight
+       back to TRIM_DI no longer keeps the codes, and a read that must keep them sends the stream
+       back in as a load.
+     - logic testbench, a read at every edge of a shift and at the first shift edge
    * - 2
      - A load that starts one or two edges after RST_N rises loses its first shifts while the
        reset synchroniser still holds the registers, and CAL_DONE never rises or column 0 keeps
        the wrong sign.
      - moderate
-     - The first edge that shifts is stated, with the wait a controller needs.
-     - logic testbench, loads started one edge early and at the stated edge
+     - The first edge that can register TRIM_SHIFT is r+3 (r+4 when RST_N rises close to an
+       edge), so a controller holds TRIM_SHIFT low for three edges after RST_N rises.
+     - logic testbench, loads registered at r+1 to r+4
    * - 3
      - TRIM_SHIFT reached every code register unregistered, the worst setup path of the block,
        with its window given only in the flow's frame. A late edge at some registers would leave
@@ -369,7 +373,8 @@ note, who worked sequences through it edge by edge and confirmed the first two i
      - moderate
      - TRIM_SHIFT and TRIM_DI are registered once each, and their setup and hold at the CLK pin
        are given for the slow and fast corners.
-     - flow bench; Trim logic note, Serial access to the codes
+     - flow bench (input path slack +1.635 ns at slow); pin setup and hold at ss and ff in the
+       Trim logic note
    * - 4
      - With VDD off, nothing stated the level or state of RST_N, CLK, TRIM_SHIFT and TRIM_DI,
        and a falling RST_N or a shift edge would lose the retained codes.
