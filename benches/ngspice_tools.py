@@ -1,5 +1,6 @@
 """Running the project's decks outside signoff: kit header, deck assembly, log checks."""
 
+import concurrent.futures
 import os
 import pathlib
 import re
@@ -106,3 +107,53 @@ def run(text, folder, name):
         raise BenchError(f"ngspice exited with {done.returncode} on {name}; see {folder / name}.log")
     check_log(log)
     return log
+
+
+def drawn_netlist():
+    """sa_latch and trim_array as extracted by signoff, the other blocks' schematics."""
+    parts = []
+    for name in ("sa_latch", "trim_array"):
+        path = ROOT / "build" / "extracted" / f"{name}.spice"
+        if not path.is_file():
+            raise BenchError(f"{path} is missing; run signoff extract signoff/core.toml sa_latch trim_array")
+        parts.append(path.read_text())
+    parts += [(ROOT / "design" / f"{name}.spice").read_text() for name in ("power_gate", "precharge_eq", "column_mux")]
+    return "\n".join(parts)
+
+
+def sweep(measure, conditions, points, workers=2):
+    """measure(*condition, point) over every condition and point, as {condition: {point: value}}."""
+    results = {condition: {} for condition in conditions}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(measure, *condition, point): (condition, point)
+                   for condition in conditions for point in points}
+        for future in concurrent.futures.as_completed(futures):
+            condition, point = futures[future]
+            try:
+                results[condition][point] = future.result()
+            except BenchError as error:
+                raise BenchError(f"{condition} at {point}: {error}") from error
+    return results
+
+
+CONDITION_ROW = re.compile(r"^\| (tt|ss|ff), ([\d.]+) V, (-?\d+) C \| (.*)$")
+
+
+def condition_table(results, points, heading, number):
+    """A markdown table with a row a condition (process, vdd, temp) and a column a point."""
+    lines = ["| corner | " + " | ".join(heading(point) for point in points) + " |", "|---|" + "---|" * len(points)]
+    for (process, vdd, temp), row in results.items():
+        lines.append(f"| {process}, {vdd} V, {temp} C | " + " | ".join(number(row[point]) for point in points) + " |")
+    return "\n".join(lines)
+
+
+def read_condition_table(text, points, conditions, source):
+    """The results that condition_table wrote, which must hold every condition."""
+    results = {}
+    for line in text.splitlines():
+        if match := CONDITION_ROW.match(line):
+            fields = [field.strip() for field in match[4].split("|")][:len(points)]
+            results[(match[1], float(match[2]), int(match[3]))] = dict(zip(points, map(float, fields)))
+    if sorted(results) != sorted(conditions):
+        raise BenchError(f"{source} does not hold the {len(conditions)} conditions")
+    return results

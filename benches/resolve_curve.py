@@ -6,36 +6,21 @@ build/extracted (signoff extract signoff/core.toml), the other blocks from their
 With --from-table the plot is drawn again from doc/resolve_curve.md, without simulating.
 """
 
-import concurrent.futures
-import pathlib
+import functools
 import re
 import sys
 
-from ngspice_tools import ROOT, BenchError, deck, kit_header, run, values
+from ngspice_tools import ROOT, BenchError, condition_table, deck, drawn_netlist, kit_header, read_condition_table, run, sweep, values
 
 SPLITS_MV = [2, 5, 10, 20, 50, 100]
 CONDITIONS = [("tt", 1.80, 25), ("ss", 1.62, -40), ("ss", 1.62, 105), ("ff", 1.98, 105)]
-DRAWN = ["sa_latch", "trim_array"]
-SCHEMATIC = ["power_gate", "precharge_eq", "column_mux"]
 FOLDER = ROOT / "build" / "resolve_curve"
 TABLE = ROOT / "doc" / "resolve_curve.md"
 PLOT = ROOT / "doc" / "resolve_curve.png"
 STEP_LINE = re.compile(r"(?m)^let step = 0\.05$")
-ROW = re.compile(r"^\| (tt|ss|ff), ([\d.]+) V, (-?\d+) C \| (.*)$")
 
 
-def netlist_text():
-    parts = []
-    for name in DRAWN:
-        path = ROOT / "build" / "extracted" / f"{name}.spice"
-        if not path.is_file():
-            raise BenchError(f"{path} is missing; run signoff extract signoff/core.toml {' '.join(DRAWN)}")
-        parts.append(path.read_text())
-    parts += [(ROOT / "design" / f"{name}.spice").read_text() for name in SCHEMATIC]
-    return "\n".join(parts)
-
-
-def delay(process, vdd, temp, split_mv, cells):
+def delay(process, vdd, temp, split_mv, cells=None):
     folder = FOLDER / f"{process}_{temp}_{split_mv}"
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "cells.spice"
@@ -51,23 +36,11 @@ def delay(process, vdd, temp, split_mv, cells):
 
 
 def table(results):
-    lines = ["| corner | " + " | ".join(f"{split} mV" for split in SPLITS_MV) + " |",
-             "|---|" + "---|" * len(SPLITS_MV)]
-    for (process, vdd, temp), delays in results.items():
-        cells = " | ".join(f"{delays[split]:.3f}" for split in SPLITS_MV)
-        lines.append(f"| {process}, {vdd} V, {temp} C | {cells} |")
-    return "\n".join(lines)
+    return condition_table(results, SPLITS_MV, lambda split: f"{split} mV", lambda value: f"{value:.3f}")
 
 
 def read_table(text):
-    results = {}
-    for line in text.splitlines():
-        if match := ROW.match(line):
-            fields = [field.strip() for field in match[4].split("|")][:len(SPLITS_MV)]
-            results[(match[1], float(match[2]), int(match[3]))] = dict(zip(SPLITS_MV, map(float, fields)))
-    if sorted(results) != sorted(CONDITIONS):
-        raise BenchError(f"{TABLE} does not hold the {len(CONDITIONS)} conditions")
-    return results
+    return read_condition_table(text, SPLITS_MV, CONDITIONS, TABLE)
 
 
 def plot(results):
@@ -100,21 +73,10 @@ def main():
         return 0
 
     try:
-        cells = netlist_text()
+        results = sweep(functools.partial(delay, cells=drawn_netlist()), CONDITIONS, SPLITS_MV)
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    results = {condition: {} for condition in CONDITIONS}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {pool.submit(delay, *condition, split, cells): (condition, split)
-                   for condition in CONDITIONS for split in SPLITS_MV}
-        for future in concurrent.futures.as_completed(futures):
-            condition, split = futures[future]
-            try:
-                results[condition][split] = future.result()
-            except BenchError as error:
-                print(f"error: {condition} {split} mV: {error}", file=sys.stderr)
-                return 1
     text = ("# Resolve delay against the input split\n\nSAE to DOUT in ns, worst of codes -15, 0 and +15 and of "
             "both data, with the split applied about the trip point that the resolve bench's search finds. "
             "From `make resolve-curve` (benches/resolve_curve.py), sa_latch and trim_array extracted, the "

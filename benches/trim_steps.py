@@ -5,12 +5,11 @@ Writes doc/trim_steps.md and the plot doc/trim_transfer.png. Every figure is fro
 mismatch. With --from-table the plot is drawn again from doc/trim_steps.md, without simulating.
 """
 
-import concurrent.futures
 import pathlib
 import re
 import sys
 
-from ngspice_tools import ROOT, BenchError, cells_netlist, deck, kit_header, run, values
+from ngspice_tools import ROOT, BenchError, cells_netlist, deck, kit_header, run, sweep, values
 
 CODES = [-15, -8, -1, 0, 1, 8, 15]
 CONDITIONS = [("tt", 1.80, 25), ("ss", 1.62, -40), ("ss", 1.62, 105), ("ff", 1.98, 105), ("ff", 1.98, -40)]
@@ -92,17 +91,11 @@ def main():
             return 1
         return 0
 
-    jobs = {(condition, code): condition + (code,) for condition in CONDITIONS for code in CODES}
-    results = {condition: {} for condition in CONDITIONS}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
-        futures = {pool.submit(trip, *args): key for key, args in jobs.items()}
-        for future in concurrent.futures.as_completed(futures):
-            condition, code = futures[future]
-            try:
-                results[condition][code] = future.result()
-            except BenchError as error:
-                print(f"error: {condition} code {code}: {error}", file=sys.stderr)
-                return 1
+    try:
+        results = sweep(trip, CONDITIONS, CODES, workers=4)
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     text = ("# Trim step\n\nTrip point of a nominal column (no mismatch) against the trim code, in mV, from "
             "`make trim-steps` (benches/trim_steps.py, schematic). The step is the average per code from "
             "code 0.\n\n" + table(results) + "\n")

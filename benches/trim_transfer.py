@@ -7,32 +7,17 @@ The model's transfer is read from its tables in tests/cases/logic/ (make transfe
 doc/trim_transfer_corners.md and doc/trim_transfer_corners.png; --from-table redraws the plot only.
 """
 
-import concurrent.futures
-import re
+import functools
 import sys
 
-from ngspice_tools import ROOT, BenchError, deck, kit_header, run, values
+from ngspice_tools import ROOT, BenchError, condition_table, deck, drawn_netlist, kit_header, read_condition_table, run, sweep, values
 
 CODES = [-15, -8, -1, 0, 1, 8, 15]
 CONDITIONS = [("tt", 1.80, 25), ("ss", 1.62, -40), ("ff", 1.98, 105)]
-DRAWN = ["sa_latch", "trim_array"]
-SCHEMATIC = ["power_gate", "precharge_eq", "column_mux"]
 FOLDER = ROOT / "build" / "trim_transfer"
 TABLE = ROOT / "doc" / "trim_transfer_corners.md"
 PLOT = ROOT / "doc" / "trim_transfer_corners.png"
 MODEL = ROOT / "tests" / "cases" / "logic" / "trim_transfer_{}.txt"
-ROW = re.compile(r"^\| (tt|ss|ff), ([\d.]+) V, (-?\d+) C \| (.*)$")
-
-
-def netlist_text():
-    parts = []
-    for name in DRAWN:
-        path = ROOT / "build" / "extracted" / f"{name}.spice"
-        if not path.is_file():
-            raise BenchError(f"{path} is missing; run signoff extract signoff/core.toml {' '.join(DRAWN)}")
-        parts.append(path.read_text())
-    parts += [(ROOT / "design" / f"{name}.spice").read_text() for name in SCHEMATIC]
-    return "\n".join(parts)
 
 
 def model_transfer(process):
@@ -50,7 +35,7 @@ def model_transfer(process):
     return rows
 
 
-def trip(process, vdd, temp, code, cells):
+def trip(process, vdd, temp, code, cells=None):
     folder = FOLDER / f"{process}_{temp}_{code}"
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "cells.spice"
@@ -61,22 +46,11 @@ def trip(process, vdd, temp, code, cells):
 
 
 def table(results):
-    lines = ["| corner | " + " | ".join(f"{code:+d}" if code else "0" for code in CODES) + " |",
-             "|---|" + "---|" * len(CODES)]
-    for (process, vdd, temp), trips in results.items():
-        lines.append(f"| {process}, {vdd} V, {temp} C | " + " | ".join(f"{trips[code]:+.2f}" for code in CODES) + " |")
-    return "\n".join(lines)
+    return condition_table(results, CODES, lambda code: f"{code:+d}" if code else "0", lambda value: f"{value:+.2f}")
 
 
 def read_table(text):
-    results = {}
-    for line in text.splitlines():
-        if match := ROW.match(line):
-            fields = [field.strip() for field in match[4].split("|")][:len(CODES)]
-            results[(match[1], float(match[2]), int(match[3]))] = dict(zip(CODES, map(float, fields)))
-    if sorted(results) != sorted(CONDITIONS):
-        raise BenchError(f"{TABLE} does not hold the {len(CONDITIONS)} conditions")
-    return results
+    return read_condition_table(text, CODES, CONDITIONS, TABLE)
 
 
 def plot(results):
@@ -107,24 +81,12 @@ def main():
         if sys.argv[1:] == ["--from-table"]:
             plot(read_table(TABLE.read_text()))
             return 0
-        cells = netlist_text()
         for process, _, _ in CONDITIONS:
             model_transfer(process)
+        results = sweep(functools.partial(trip, cells=drawn_netlist()), CONDITIONS, CODES)
     except (BenchError, OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-
-    results = {condition: {} for condition in CONDITIONS}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {pool.submit(trip, *condition, code, cells): (condition, code)
-                   for condition in CONDITIONS for code in CODES}
-        for future in concurrent.futures.as_completed(futures):
-            condition, code = futures[future]
-            try:
-                results[condition][code] = future.result()
-            except BenchError as error:
-                print(f"error: {condition} code {code}: {error}", file=sys.stderr)
-                return 1
     text = ("# Trim transfer at the sign-off corners\n\nTrip point of a nominal column (no mismatch) against the "
             "trim code, in mV, from `make trim-transfer` (benches/trim_transfer.py), sa_latch and trim_array "
             "extracted, the other blocks schematic. The plot draws the model's transfer from its tables "
