@@ -115,7 +115,7 @@ The bench took 54 CPU-seconds a corner in that run (`/usr/bin/time`, 162 s for t
 
 The row `model_trim_steps` holds the model's largest step between adjacent codes to 1.5 mean steps at every corner. A rounding search leaves at most half the step that holds the offset, so 1.5 steps leave 0.75 of the largest step, 5.0 mV at ff and 105 C, which is 3.75 mV and within the specification's 4 mV residual. The healthy core gives 1.14 to 1.15.
 
-The planted fault `trim_bit1_short` (`tests/faults/trim_bit1_short.patch`) types bit 1's two weights at the unit length in the block file, and the drawn core follows it. Codes 1 and 2 then trip alike and code 4 lies two units above code 3. Applied to a copy of the project with the core redrawn, and with the first law of the trim, the model bench gave a largest step of 2.42, 2.40 and 2.46 steps at tt, ss and ff, so the row fails at every corner, while `model_delay` stays met (10.6, 11.0 and 10.5 %).
+The planted fault `trim_bit1_short` (`tests/faults/trim_bit1_short.patch`) types bit 1's two weights at the unit length in the block file, and the drawn core follows it. Codes 1 and 2 then trip alike and code 4 lies two units above code 3. In the CI run of 2026-12-26 the fault gave a largest step of 2.33 to 2.39 steps over tt, ss and ff, so the row fails at every corner. An earlier copy with the first law of the trim gave 2.42, 2.40 and 2.46 steps, while `model_delay` stayed met (10.6, 11.0 and 10.5 %).
 
 ## Tests
 

@@ -175,7 +175,7 @@ The figure holds for that state only, because the level on every node decides wh
 
 #### Results
 
-The figures are from `signoff sim signoff/klovis_sense.toml leakage --corner ff --at vdd_ao=1.62` and `--at vdd_ao=1.98` (ff, VDD 1.98 V, 105 °C), and the coded state from one `make leakage-coded` run. sa_latch and trim_array are the extracted core (after `make layout`), power_gate, precharge_eq and column_mux the schematic, and trim_sar the kit's standard-cell SPICE. A leakage run takes about 55 s of one core, 11 s for the columns' deck and 44 s for the logic's, about 30 s of which ngspice spends expanding the standard cells' transistors before the run.
+The figures are from the CI run of 2026-12-26 on a clean clone (`signoff run signoff/klovis_sense.toml`, ff, VDD 1.98 V, 105 °C, VDD_AO 1.62 and 1.98 V), with the serial chain's input registers in trim_sar, and the coded state from one `make leakage-coded` run on trim_sar before those registers were added. sa_latch and trim_array are the extracted core (after `make layout`), power_gate, precharge_eq and column_mux the schematic, and trim_sar the kit's standard-cell SPICE. A leakage run takes about 55 s of one core, 11 s for the columns' deck and 44 s for the logic's, about 30 s of which ngspice spends expanding the standard cells' transistors before the run.
 
 | Figure | From | VDD_AO 1.62 V (nA) | VDD_AO 1.98 V (nA) |
 |---|---|---|---|
@@ -184,8 +184,8 @@ The figures are from `signoff sim signoff/klovis_sense.toml leakage --corner ff 
 | pd_inverters_na | schematic | 0.042 | 0.048 |
 | dout_drivers_na | extracted core | 41.3 | 62.5 |
 | trim_drivers_na | extracted core | 2.72 | 3.02 |
-| logic_na, codes 0 | standard-cell SPICE | 124.6 | 191.8 |
-| always_on_na | | 169.2 | 258.0 |
+| logic_na, codes 0 | standard-cell SPICE | 136.0 | 209.2 |
+| always_on_na | | 180.6 | 275.3 |
 | logic_coded_na, codes −15 and +15 | standard-cell SPICE | 125.4 | 185.4 |
 
 The logic is most of the always-on current, and of the columns' part the latch output stages draw nearly all. The codes move the logic's current by less than 4 %.
