@@ -233,9 +233,11 @@ the sizing flow. They ran short decks at single corners and replayed the benches
    * - 26
      - The always-on figure holds no register leakage and includes the keepers.
      - moderate
-     - Not built yet. The leakage bench still reports the keepers, trim drivers and DOUT
-       drivers together, without trim_sar's registers.
-     - open, in the pending list
+     - The leakage bench reports keepers, PD inverters, DOUT drivers, trim drivers and trim_sar
+       apart, the last from the synthesised netlist on the kit's standard-cell SPICE, and
+       always_on_na is their sum (180.6 / 275.3 nA at VDD_AO 1.62 / 1.98 V, 136.0 / 209.2 nA of
+       it trim_sar).
+     - leakage bench; leakage_always_on row
    * - 27
      - The sizing flow's checks never see the bitlines; its sizes would need about 615 fJ a
        read.
@@ -435,3 +437,12 @@ These came out of the characterisation runs behind the datasheet, not from a rev
        shift and the step less it, 2.7 mV at ff, within the specification's 4 mV. The model
        predicts the trend and the logic testbench runs on its tables.
      - model bench; drift_forced row; logic testbench
+   * - 5
+     - The model's trim law balanced the side capacitances alone. Its transfer sat 25 to 35 %
+       above the transistors of the same extracted core (code +15 at 47.6 mV against 38.3 mV at
+       tt, ``make trim-transfer``), and its CAL shift at ff was 3.75 mV at code -12 against 2.64 mV.
+     - moderate
+     - The law now balances the charges that each side removes from TP and X, as the model's own
+       integration equation has it. The model then sits 4 to 10 % below the transistors at code
+       +15 and within 0.2 mV of them on CAL's shift at ff.
+     - ``make trim-transfer``; model bench; model tests
