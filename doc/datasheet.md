@@ -207,7 +207,7 @@ The figures are from the CI run of 2026-12-26 (leakage, awake and energy benches
 | always-on current, powered up and idle | ff, 105 °C, VDD 1.62 V, VDD_AO 1.98 V | 50.8 nA | extracted core |
 | read energy of one column | tt, worst of codes −15, 0, +15 | 451.3 fJ (limit 400) | extracted core |
 
-The logic's figure comes from the kit's SPICE models, which have no junction leakage, on the synthesised netlist before placement. The kit's ff Liberty at 100 °C and 1.95 V gives 13 to 24 times more leakage per cell, about 3.3 µA for this netlist, and we have not settled which is right. A calibration that leaves codes ±15 gave 125.4 / 185.4 nA for the logic before the serial chain's input registers were added (`make leakage-coded`, not rerun since).
+The logic's figure comes from the kit's standard-cell SPICE, whose cells give no junction areas (so their drains do not leak in the simulation), on the synthesised netlist before placement. The kit's ff Liberty at 100 °C and 1.95 V gives 13 to 24 times more leakage per cell, about 3.3 µA for this netlist, and we have not settled which is right. A calibration that leaves codes ±15 gave 125.4 / 185.4 nA for the logic before the serial chain's input registers were added (`make leakage-coded`, not rerun since).
 
 ## Model
 
