@@ -78,8 +78,9 @@ that cannot be met together ("The sizing flow stops on conflicting budgets", sam
 ### Release
 
 `signoff run --release` gives SIGNOFF PASS on `signoff/core.toml` and SIGNOFF FAIL on
-`signoff/klovis_sense.toml`, because the read energy row, its planted fault and the sizing flow's
-sizes are still open (runs of 2026-12-26 on the commit of the CI run above).
+`signoff/klovis_sense.toml`, where only the read energy row (451.3 fJ) and the planted fault aimed
+at it fail. Both runs are of 2026-12-26, on the sources of the CI run above. The sizing flow's sizes
+stay on the pending list too, although no check of signoff covers them.
 
 ## Ports
 
