@@ -319,8 +319,8 @@ Two deliberate faults are entries of the sign-off configuration, each a patch ap
 
 | Patch | Fault | Result on a patched copy |
 |---|---|---|
-| `tests/logic/truncating_search.patch` | stores the last low trial instead of the code above it | `make -s logic-report` with the committed tables: main testbench 2953 failures at VOTES = 1 and 3143 at VOTES = 3 |
-| `tests/logic/unreset_request.patch` | leaves `request` out of the reset | `make -s logic-report` with the committed tables: unknown_outputs = 0 on the RTL and 5222 on the gate netlist |
+| `tests/logic/truncating_search.patch` | stores the last low trial instead of the code above it | the CI run of 2026-12-26 (`signoff run`, planted faults), on the model's tables as they now stand: main testbench 2959 and 3149 failures at VOTES = 1 and 3; an earlier copy on the model's first tables gave 2953 and 3143 |
+| `tests/logic/unreset_request.patch` | leaves `request` out of the reset | the CI run of 2026-12-26: unknown_outputs = 0 on the RTL and 5222 on the gate netlist |
 
 Changes tried by hand in a copy of the logic before its input registers, with the main testbench of then and the stand-in tables:
 
