@@ -22,6 +22,7 @@ from model import column, decks, resolve  # noqa: E402
 from model.column import ModelError, Parameters  # noqa: E402
 from ngspice_tools import SPICEINIT, BenchError, deck, run  # noqa: E402
 from sizing import spice  # noqa: E402
+from sizing.equations import turn_on_drop  # noqa: E402
 
 TRANSFER = "transfer.txt"
 
@@ -61,7 +62,7 @@ def parameters(header, cells, vdd, vdd_ao, folder):
         cal_tp=(nodes["c_tp_cal"] - nodes["c_tp"]) * femto,
         cal_tq=(nodes["c_tq_cal"] - nodes["c_tq"]) * femto,
         tail_drop=nodes["v_tail_reset"] - nodes["v_tail"],
-        tp_drop=nodes["vth_cross_n"] / (1 + gamma),
+        tp_drop=turn_on_drop(nodes["vth_cross_n"], gamma),
         x_drop=nodes["vth_cross_p"],
         tau=column.fit_tau(times, difference) * 1e9,
         buffer={edge: timing[f"buffer_{edge}"] * 1e9 for edge in ("rise", "fall")},

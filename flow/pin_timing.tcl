@@ -1,12 +1,6 @@
 # Serial chain ports timed from the CLK pin at one corner, on the routed database
 
-read_liberty $::env(FLOW_LIBERTY)
-read_db $::env(FLOW_RESULTS)/6_final.odb
-read_spef $::env(FLOW_RESULTS)/6_final.spef
-set_cmd_units -time ns -capacitance pF
-
-set ::clock_tree_built 1
-source $::env(TRIM_SAR_SDC)
+source [file join [file dirname [info script]] routed.tcl]
 
 # Port delays from the ideal edge at the CLK pin instead of the mean clock arrival at the
 # registers. With an input delay of 0 the setup time at the pin is the period less the

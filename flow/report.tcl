@@ -1,12 +1,6 @@
 # Worst setup and hold slack of the routed database at one corner
 
-read_liberty $::env(FLOW_LIBERTY)
-read_db $::env(FLOW_RESULTS)/6_final.odb
-read_spef $::env(FLOW_RESULTS)/6_final.spef
-set_cmd_units -time ns -capacitance pF
-
-set ::clock_tree_built 1
-source $::env(TRIM_SAR_SDC)
+source [file join [file dirname [info script]] routed.tcl]
 
 check_setup -verbose
 report_checks -path_delay max -fields {slew cap fanout} -digits 3

@@ -75,6 +75,12 @@ def code_bits(code):
 # Laws of the latch, shared with the model of the column in model/. Capacitances are in fF,
 # voltages in V, currents in uA and conductances in uA/V, so C V / I is in ns.
 
+def turn_on_drop(vt_full, gamma):
+    """TP drop before the cross nfet conducts, V1 = Vt(Vsb = VDDV - V1), with vt_full its threshold
+    with the source at VDDV and a linear body effect: V1 = vt_full / (1 + gamma)."""
+    return vt_full / (1 + gamma)
+
+
 def integration_time(c_tail, tail_drop, i_tail, c_tp, c_x, tp_drop, x_drop):
     """Time until X has fallen by |Vtp| on the winning side.
 
@@ -213,7 +219,7 @@ class Column:
         """TP drop before the cross nfet conducts (with body effect), and the X drop that opens the pfet."""
         n, p = self.fit.n, self.fit.p
         gamma = n.gamma_at(s.cn_l)
-        tp_drop = (n.vt_at(s.cn_l) + gamma * self.vdd) / (1 + gamma)
+        tp_drop = turn_on_drop(n.vt_at(s.cn_l) + gamma * self.vdd, gamma)
         return tp_drop, p.vt_at(s.cp_l)
 
     @remembered
