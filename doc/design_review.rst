@@ -388,7 +388,8 @@ note, who worked sequences through it edge by edge and confirmed the first two i
 Found in the datasheet runs
 ---------------------------
 
-These came out of the characterisation runs behind the datasheet, not from a reviewer.
+These came out of the characterisation runs behind the datasheet and runs against its statements,
+not from a reviewer.
 
 .. list-table::
    :header-rows: 1
@@ -446,3 +447,10 @@ These came out of the characterisation runs behind the datasheet, not from a rev
        integration equation has it. The model then sits 4 to 10 % below the transistors at code
        +15 and within 0.2 mV of them on CAL's shift at ff.
      - ``make trim-transfer``; model bench; model tests
+   * - 6
+     - Every SEL low through a calibration leaves SL and SLB floating, and failed the residual
+       row at tt.
+     - moderate
+     - The documents require exactly one SEL high during the search and name the residual rows'
+       pair.
+     - datasheet, Calibration; no bench

@@ -41,8 +41,8 @@ a condition says otherwise.
 | Resolve delay, SAE to DOUT at trip +-50 mV, codes -15, 0, +15 | 1.2 ns | 0.749 ns | 1.091 ns | 0.601 ns | met |
 | Resolve delay at ss, 105 C (own row) | 1.2 ns | | 1.137 ns | | met |
 | Untrimmed offset sigma, 30 mismatch samples | 15 mV | 9.10 mV | | | met |
-| Residual offset after trim at 25 C, worst of 30 samples | 4 mV | 1.53 mV | 1.47 mV | 1.91 mV | met |
-| Residual offset at -40 / 105 C with the 25 C code, worst of 30 samples | 7 mV | 1.72 / 1.84 mV | 1.59 / 1.72 mV | 2.28 / 2.28 mV | met |
+| Residual offset after trim at 25 C on the pair selected during calibration, worst of 30 samples | 4 mV | 1.53 mV | 1.47 mV | 1.91 mV | met |
+| Residual offset at -40 / 105 C with the 25 C code, same pair, worst of 30 samples | 7 mV | 1.72 / 1.84 mV | 1.59 / 1.72 mV | 2.28 / 2.28 mV | met |
 | The same with the split forced near the ends of the trim range (own row) | 7 mV | 2.78 / 1.97 mV | 2.47 / 1.91 mV | 3.41 / 2.53 mV | met |
 | Wake-up, PD release to the first correct read, ss at 1.62 V, -40 / 105 C | 8 ns | | 7.31 / 7.79 ns | | met |
 | Power-down leakage of the eight gated columns, ff at 1.98 V, 105 C, VDD_AO 1.62 / 1.98 V | 500 nA | | | 7.24 / 7.24 nA | met |
@@ -103,8 +103,11 @@ stay on the pending list too, although no check of signoff covers them.
 A calibration is requested with CAL_START while PD is low. The logic serves it only once PD has
 been seen low for WAKE_CYCLES CLK cycles (8 by default), so VDDV is up, and a request that comes
 earlier waits. During the search the integrator keeps PRE_B low, so the equalizers short every pair,
-and pulses SAE once each CLK, 2.6 ns after the rising edge, until CAL_DONE rises (23 cycles after
-the registered request at VOTES = 1). The codes survive power-down and are lost only with VDD_AO or RST_N.
+holds exactly one SEL line high (the benches hold SEL0) and pulses SAE once each CLK, 2.6 ns after
+the rising edge, until CAL_DONE rises (23 cycles after the registered request at VOTES = 1). With
+every SEL low the latch inputs float, and such a calibration was seen to fail the residual offset
+row (tt, in a run outside the benches). The codes survive power-down and are lost only with VDD_AO
+or RST_N.
 Production can read the codes through the serial chain and load them at boot, before the columns
 are powered. CAL_DONE falls one edge before a shift moves the codes and rises after whole sets of
 40 bits, and the memory must not read while it is low. After RST_N rises, a controller holds

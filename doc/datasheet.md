@@ -78,7 +78,7 @@ DOUT holds its value from one SAE to the next. The resolve delay grows slowly as
 
 ### Calibration
 
-The memory asserts CAL_START for at least one CLK period while PD is low. During the search it keeps PRE_B low, so the equalizers short every pair at VDDV, and pulses SAE once each CLK, 2.6 ns after the rising edge. CAL_DONE rises 23 CLK cycles after the edge that registered CAL_START (115 ns at 200 MHz with the default of one counted fire per decision). A request made while PD is high, or within WAKE_CYCLES (8) edges of PD falling, waits for the wake count and is then served. The memory must not read while CAL_DONE is low. The codes survive power-down and are lost only with VDD_AO or RST_N. A calibration is meant to run at 25 °C, and the codes then hold the residual offset within 7 mV over temperature.
+The memory asserts CAL_START for at least one CLK period while PD is low. During the search it keeps PRE_B low, so the equalizers short every pair at VDDV, holds exactly one SEL line high (the benches hold SEL0), and pulses SAE once each CLK, 2.6 ns after the rising edge. With every SEL low the latch inputs float, and such a calibration was seen to fail the residual offset row (tt, in a run outside the benches). CAL_DONE rises 23 CLK cycles after the edge that registered CAL_START (115 ns at 200 MHz with the default of one counted fire per decision). A request made while PD is high, or within WAKE_CYCLES (8) edges of PD falling, waits for the wake count and is then served. The memory must not read while CAL_DONE is low. The codes survive power-down and are lost only with VDD_AO or RST_N. A calibration is meant to run at 25 °C, and the codes then hold the residual offset within 7 mV over temperature.
 
 ### Power-down and wake
 
@@ -123,9 +123,9 @@ Every figure below is from the CI run of 2026-12-26 on a clean clone (`.ci/run`,
 | Resolve delay, SAE to DOUT at trip ± 50 mV, worst of codes −15, 0, +15 and both data | ≤ 1.2 ns | corner | 0.749 ns | 1.091 ns | 0.601 ns | extracted | met |
 | Resolve delay, hot (own row) | ≤ 1.2 ns | 105 °C | | 1.137 ns | | extracted | met |
 | Untrimmed offset, sigma of 30 samples | ≤ 15 mV | corner | 9.10 mV | | | extracted, schematic mismatch | met |
-| Residual offset after trim, worst of 30 samples | ≤ 4 mV | 25 °C | 1.53 mV | 1.47 mV | 1.91 mV | extracted, logic in d_cosim | met |
-| Residual offset with the 25 °C code, worst of 30 samples | ≤ 7 mV | −40 °C | 1.72 mV | 1.59 mV | 2.28 mV | extracted | met |
-| | | 105 °C | 1.84 mV | 1.72 mV | 2.28 mV | extracted | met |
+| Residual offset after trim, worst of 30 samples | ≤ 4 mV | 25 °C, on the pair selected during calibration | 1.53 mV | 1.47 mV | 1.91 mV | extracted, logic in d_cosim | met |
+| Residual offset with the 25 °C code, worst of 30 samples | ≤ 7 mV | −40 °C, on the pair selected during calibration | 1.72 mV | 1.59 mV | 2.28 mV | extracted | met |
+| | | 105 °C, same pair | 1.84 mV | 1.72 mV | 2.28 mV | extracted | met |
 | The same, split forced near code ±15 (own row) | ≤ 7 mV | −40 °C | 2.78 mV | 2.47 mV | 3.41 mV | extracted | met |
 | | | 105 °C | 1.97 mV | 1.91 mV | 2.53 mV | extracted | met |
 | Wake, PD release to the first correct read | ≤ 8 ns | ss, 1.62 V, −40 / 105 °C | | 7.31 / 7.79 ns | | extracted | met |
@@ -141,7 +141,7 @@ Every figure below is from the CI run of 2026-12-26 on a clean clone (`.ci/run`,
 | Logic testbench failures, unknown outputs after reset | 0 | RTL and gate netlist | 0, 0 | | | Icarus | met |
 | trim_sar through the OpenROAD flow: route violations, worst slack with 5 % derate | 0, ≥ 0 | the flow's own corners | 0 | +0.108 ns | +0.071 ns | routed | met |
 
-The read energy is the one row not met. The same circuit on the schematic reads about 380 fJ, so the drawn core's wiring adds about 70 fJ, and eleven attempts to bring it under 400 fJ are recorded under `doc/failures/`. The extracted core also has a systematic offset of about +4.6 mV (the mean of the 30 samples is +5.2 mV), which the trim removes with the rest.
+The read energy is the one row not met. The same circuit on the schematic reads about 380 fJ, so the drawn core's wiring adds about 70 fJ, and eleven attempts to bring it under 400 fJ are recorded under `doc/failures/`. The extracted core also has a systematic offset of about +4.6 mV (the mean of the 30 samples is +5.2 mV), which the trim removes with the rest. The other three pairs add the mismatch of their own precharge, equalizer and mux devices, which the code found on the calibrated pair does not remove, and they are not in the residual figures (we have not measured them).
 
 ### Model beside the transistors
 
